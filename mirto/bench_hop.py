@@ -81,6 +81,7 @@ xdiv vddl 0 outp outn cml_div2
 .tran 4p {t["t6"]:.4g} 0 4p
 .control
 save {saves}
+{vco.varactor_update("xdut.xana.")}
 run
 set wr_singlescale
 set wr_vecnames

@@ -75,6 +75,17 @@ def word(band, code, on=True):
     return levels
 
 
+VARACTORS = ("xcore.xcv1", "xcore.xcv2")   # every sg13_hv_svaricap of mirto_core
+
+
+def varactor_update(prefix):
+    """altermod lines that give each varactor's well diode the linear temperature update
+    (tlevc = 1): the kit's default drives its vj = 0.1 V through zero near 55 C and stops every
+    run above ~60 C; with tlevc = 1 its junction potential and capacitance (on vtune only) keep
+    their 27 C values (doc/failures.md 8). prefix: the path of mirto_core's parent, e.g. 'xdut.'."""
+    return "\n".join(f"altermod @{prefix}{name}:dsubw[tlevc]=1" for name in VARACTORS)
+
+
 def deck(header, netlist, band, code, vtune, settle=10e-9, window=2 * 25, steps_per_period=80, probes=(), state=None):
     """A short run's deck text. window: periods measured (two halves compared); probes: more
     node voltages to write (names inside mirto_analog, e.g. xcore.a3)."""
@@ -115,6 +126,7 @@ xdiv vddl 0 outp outn cml_div2
 .tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}
 .control
 save time v(xdut.p) v(xdut.n) v(outp) v(outn) v(xdut.bsg) v(xdut.ct) i(vdd) {more}
+{varactor_update("xdut.")}
 run
 set wr_singlescale
 set wr_vecnames

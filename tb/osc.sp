@@ -38,6 +38,9 @@ xdiv vddl 0 outp outn cml_div2
 .tran 8p {tend} 0 8p
 .control
 save v(outp) v(outn) v(xdiv.sq) v(xdiv.sqn)
+* the varactors' well diodes: linear temperature update (doc/failures.md 8)
+altermod @xdut.xana.xcore.xcv1:dsubw[tlevc]=1
+altermod @xdut.xana.xcore.xcv2:dsubw[tlevc]=1
 run
 let vo = v(outp) - v(outn)
 let vq = v(xdiv.sq) - v(xdiv.sqn)

@@ -39,6 +39,9 @@ inz xdut.xana.p xdut.xana.n dc 0 trrandom(2 50p 0 1.16u 0)
 .tran 8p {tend} 0 8p
 .control
 save v(outp) v(outn)
+* the varactors' well diodes: linear temperature update (doc/failures.md 8)
+altermod @xdut.xana.xcore.xcv1:dsubw[tlevc]=1
+altermod @xdut.xana.xcore.xcv2:dsubw[tlevc]=1
 run
 set wr_singlescale
 set wr_vecnames
