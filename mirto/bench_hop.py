@@ -77,7 +77,11 @@ vband bands 0 {band}
 rband bands band 1k
 {chr(10).join(trims)}
 xdut vdd 0 en band trim3 trim2 trim1 trim0 ibias vtune outp outn mirto
-xdiv vddl 0 outp outn cml_div2
+* the divider load's own bench current
+iibd vddl ibd dc 100u
+ribd ibd 0 1meg
+cibd ibd 0 1p
+xdiv vddl 0 ibd outp outn cml_div2
 .tran 4p {t["t6"]:.4g} 0 4p
 .control
 save {saves}

@@ -121,7 +121,11 @@ cvt vtune 0 1p
 xdut vdd 0 ibias vtune outp outn l_sw3 l_sw2 l_sw1 l_sw0 l_swb3 l_swb2 l_swb1 l_swb0 l_tail_on l_tail_hi l_bsw_on mirto_analog
 * the divider load has a supply of its own, so that i(vdd) is the macro's alone
 vddl vddl 0 dc {{vdd}}
-xdiv vddl 0 outp outn cml_div2
+* the divider load's own bench current
+iibd vddl ibd dc 100u
+ribd ibd 0 1meg
+cibd ibd 0 1p
+xdiv vddl 0 ibd outp outn cml_div2
 .ic v(xdut.p)=0.75 v(xdut.n)=0.35 {bsg_ic}
 .tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}
 .control

@@ -4,12 +4,11 @@
 * stage of the quadrature divider that follows MIRTO, and loads every output of the macro
 * with its clock pair (about 15 fF of gate a side plus the wire).
 * Outputs: the slave's q / qn (internal nodes sq, sqn; probe x<inst>.sq).
-.subckt cml_div2 vdd vss inp inn
-* bias: 50 uA diode from an rppd to VDD (a bench load needs no precise current)
-xrb vdd nb vss rppd w=0.5e-6 l=24e-6 b=0 m=1
-xmb nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-* master latch: tail 12 x the diode (~0.6 mA); clock pair 8u/0.13u; data and hold pairs 8u/0.13u
-xtm tm nb vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
+.subckt cml_div2 vdd vss ibias inp inn
+* bias: the bench's 100 uA into a 4u/0.5u diode; each tail mirrors it (its own current, not VDD's)
+xmb ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* master latch: tail 6 x the diode (0.6 mA); clock pair 8u/0.13u; data and hold pairs 8u/0.13u
+xtm tm ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
 xckm1 sm inp tm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xckm2 hm inn tm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xdm1 mqn sqn sm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
@@ -20,8 +19,8 @@ xhm2 mq mqn hm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 * low and the ring stayed at its midpoint (doc/failures.md)
 xrm1 vdd mq vss rsil w=1e-6 l=113e-6 b=0 m=1
 xrm2 vdd mqn vss rsil w=1e-6 l=113e-6 b=0 m=1
-* slave latch: tracks the master while inn is high
-xts ts nb vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
+* slave latch: tracks the master while inn is high (tail 6 x the diode)
+xts ts ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
 xcks1 ss inn ts vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xcks2 hs inp ts vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xds1 sqn mq ss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1

@@ -34,7 +34,11 @@ rt1 t1s trim1 1k
 vt0 t0s 0 dc 0
 rt0 t0s trim0 1k
 xdut vdd 0 en band trim3 trim2 trim1 trim0 ibias vtune outp outn mirto
-xdiv vddl 0 outp outn cml_div2
+* the divider load's own bench current
+iibd vddl ibd dc 100u
+ribd ibd 0 1meg
+cibd ibd 0 1p
+xdiv vddl 0 ibd outp outn cml_div2
 .tran 8p {tend} 0 8p
 .control
 save v(outp) v(outn) v(xdiv.sq) v(xdiv.sqn)

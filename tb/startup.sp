@@ -33,7 +33,11 @@ rt1 t1s trim1 1k
 vt0 t0s 0 pwl(0 0 100n {vdd})
 rt0 t0s trim0 1k
 xdut vdd 0 en band trim3 trim2 trim1 trim0 ibias vtune outp outn mirto
-xdiv vddl 0 outp outn cml_div2
+* the divider load's own bench current
+iibd vddl ibd dc 100u
+ribd ibd 0 1meg
+cibd ibd 0 1p
+xdiv vddl 0 ibd outp outn cml_div2
 * the seeded kick: tank noise current between p and n
 inz xdut.xana.p xdut.xana.n dc 0 trrandom(2 50p 0 1.16u 0)
 .tran 8p {tend} 0 8p
