@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test signoff check main clean
+.PHONY: all netlists venv test signoff check main hop-halving clean
 all: netlists rtl venv
 
 netlists: $(NETLISTS)
@@ -38,10 +38,17 @@ check: all test signoff
 
 # The main job: the whole circuit at the typical corner, from power-up through its logic
 # (hop: both bands trimmed, written and hopped), then its swing and power at the same corner.
+# The three benches run side by side (one core each); each says when it starts and ends.
 main: all
-	signoff sim signoff/mirto.toml hop --corner tt
-	signoff sim signoff/mirto.toml swing --corner tt
-	signoff sim signoff/mirto.toml power --corner tt
+	@$(MAKE) --no-print-directory -j3 main-hop main-swing main-power
+main-%:
+	@echo "make main: running bench $* at tt ..."
+	@signoff sim signoff/mirto.toml $* --corner tt > build/main_$*.log 2>&1 || { cat build/main_$*.log; echo "make main: bench $* failed" >&2; exit 1; }
+	@echo "make main: bench $* done:"; grep -v '^Not a sign-off' build/main_$*.log
+
+# The hop's time-step error: the same run at half the step (4 ps), outside CI (R18).
+hop-halving: all
+	HOP_STEP=4e-12 signoff sim signoff/mirto.toml hop --corner tt | tee build/hop_halving.log
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ class Startup(NamedTuple):
     f_hz: float     # frequency over the settle window
 
 
-def t90(t, v, t_enable, f_band, min_amp=0.3, settle_window=100e-9, settle_tol=0.02):
+def t90(t, v, t_enable, f_band, min_amp=0.3, settle_window=100e-9, settle_tol=0.02, reference=None):
     """90% start-up time of the differential output v(t) after t_enable.
 
     The envelope is the per-period peak of v (wave.envelope). In the last settle_window of the
@@ -32,6 +32,10 @@ def t90(t, v, t_enable, f_band, min_amp=0.3, settle_window=100e-9, settle_tol=0.
     f_band = (f_lo, f_hi); otherwise StartupError says which failed. t90 is then the first
     time after t_enable at which the envelope reaches 0.9 * final and stays above it (linear
     between periods' peaks), returned in seconds from t_enable with final and f in a Startup.
+
+    reference: the steady amplitude of a settled short run at the same point (design review
+    R17, R19). Given, it is 'final', and every period's peak in the last settle_window must lie
+    within settle_tol of it, so that a still-rising envelope is not taken for the final one.
     """
     t, v = wave._check(t, v)
     f_lo, f_hi = f_band
@@ -46,7 +50,13 @@ def t90(t, v, t_enable, f_band, min_amp=0.3, settle_window=100e-9, settle_tol=0.
         raise StartupError(f"no oscillation in the last {settle_window * 1e9:.0f} ns: {e}") from e
     tp, vp = wave.envelope(t, v)
     last = vp[tp >= w0]
-    final = float(np.mean(last))
+    final = float(np.mean(last)) if reference is None else float(reference)
+    if reference is not None:
+        off = float(np.max(np.abs(last - final)))
+        if off > settle_tol * final:
+            raise StartupError(f"envelope in the last {settle_window * 1e9:.0f} ns "
+                               f"({last.min():.3f}-{last.max():.3f} V) is {off / final:.1%} off the "
+                               f"settled short run's {final:.3f} V (limit {settle_tol:.0%})")
     if final < min_amp:
         raise StartupError(f"final amplitude {final * 1e3:.1f} mV below {min_amp * 1e3:.0f} mV "
                            "(dead or weak core)")

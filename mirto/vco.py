@@ -3,9 +3,11 @@
 A run starts the tank already oscillating (.ic without uic on the tank, the band-switch gate
 and the tail filter at their settled values), settles, then measures two windows of whole
 periods at >= 80 points a period. It fails (RunError) when ngspice fails, when the band-switch
-gate drive ends more than 10 mV off the value that the driver settles at alone, when the envelope or the frequency still
-moves by more than 0.2 % between the two windows, or when the frequency is outside its band
-+-10 % (design review R8). Benches that use it: cover, model (frequency), hop's trim.
+gate drive ends more than 10 mV off the value that the driver settles at alone, or when the
+frequency lies on the wrong side of 4.3 GHz, the gap between the bands (a wrong-band or dead
+run, design review R8). A run whose envelope or frequency still moves by more than 0.2 %
+between the two windows has not settled: it is run again with a longer settling time (twice,
+at most), never accepted unsettled. Benches that use it: cover, push, swing, power, hop's trim.
 
 The deck is built from the corner's header ($SIGNOFF_HEADER: models, .temp, .param vdd) and
 the cells' netlist ($SIGNOFF_NETLIST), and runs in its own folder.
@@ -25,10 +27,23 @@ BANDS = {0: (3.76e9, 3.86e9), 1: (4.8e9, 4.967e9)}
 F_NOMINAL = {0: 3.81e9, 1: 4.8835e9}
 V_TRIM = 0.65          # tuning curve's electrical centre at tt (README, 'Trim procedure')
 BSG_CT = 1.2           # regulated band-switch gate drive, bsg - ct, volts
+GAP_HZ = 4.3e9         # between the bands: a low-band run lies below it, a high-band run above
+SETTLE_S = (10e-9, 30e-9, 70e-9)   # settling before the windows: first try, then longer reruns
 
 
 class RunError(RuntimeError):
     """A run that failed or whose result can't be trusted."""
+
+
+class DriftError(RunError):
+    """The envelope or the frequency still moved between the two windows: run longer."""
+
+
+def band_check(f_hz, band):
+    """Raise RunError unless f lies on its band's side of the gap between the bands."""
+    if (f_hz > GAP_HZ) != (band == 1):
+        side = "above" if f_hz > GAP_HZ else "below"
+        raise RunError(f"f = {f_hz / 1e9:.4f} GHz lies {side} {GAP_HZ / 1e9:.1f} GHz: not band {band}")
 
 
 class DriveError(RunError):
@@ -177,13 +192,11 @@ def measure(data, band, settle=10e-9, settled=None):
         swing = wave.amplitude(t, vo, settle, end)
     except ValueError as error:
         raise RunError(f"no oscillation to measure: {error}") from None
-    lo, hi = BANDS[band]
-    if not 0.9 * lo <= f <= 1.1 * hi:
-        raise RunError(f"f = {f / 1e9:.4f} GHz lies outside band {band} +-10 %")
+    band_check(f, band)
     if abs(a2 - a1) > 0.002 * a2:
-        raise RunError(f"envelope still moves: {a1:.4f} V then {a2:.4f} V")
+        raise DriftError(f"envelope still moves: {a1:.4f} V then {a2:.4f} V")
     if abs(f2 - f1) > 0.002 * f2:
-        raise RunError(f"frequency still moves: {f1 / 1e9:.5f} GHz then {f2 / 1e9:.5f} GHz")
+        raise DriftError(f"frequency still moves: {f1 / 1e9:.5f} GHz then {f2 / 1e9:.5f} GHz")
     drive = data["v(xdut.bsg)"] - data["v(xdut.ct)"]
     first, last = float(np.mean(drive[(t >= settle) & (t < mid)])), float(np.mean(drive[t >= mid]))
     target = BSG_CT if settled is None else settled
@@ -268,16 +281,26 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=()):
     run then finds the drive still moving, it settles the driver again at the centre tap that the
     run found, and runs once more."""
     folder = Path(folder)
-    state, vct = None, 0.53
-    for attempt in range(2 if band == 1 else 1):
-        if band == 1:
+    state, vct, points = None, 0.53, 0
+    attempt, tries = 0, iter(SETTLE_S)
+    settle = next(tries)
+    while True:
+        if band == 1 and state is None:
             state = bsw_state(header, netlist, vct, folder / f"bsw{attempt}")
-        data = simulate(deck(header, netlist, band, code, vtune, probes=probes, state=state), folder)
+        data = simulate(deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state), folder)
+        points += len(data["time"])
         try:
-            run = measure(data, band, settled=state["bsg"] - state["ct"] if state else None)
+            run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None)
             break
         except DriveError as error:
+            # settle the driver again at the centre tap that the run found, once
             if attempt == 1 or band == 0:
                 raise
-            vct = error.vct_v
+            attempt, vct, state = 1, error.vct_v, None
+        except DriftError:
+            # not settled: run again, longer (a fixed count of tries)
+            settle = next(tries, None)
+            if settle is None:
+                raise
+    run = dataclasses.replace(run, points=points)
     return (run, data) if probes else run

@@ -10,7 +10,8 @@ def read_wrdata(path):
     The first line holds the column names (the scale first, e.g. `time v(outp) v(outn)`), the
     other lines one number per column. Returns {name: numpy array} in file order. Raises
     ValueError on a missing or empty file, a header-only file, a row with the wrong count of
-    fields, a non-numeric field, fewer than 2 rows or a first column that does not increase.
+    fields, a non-numeric field, fewer than 2 rows or a first column that decreases. A time
+    stamp written twice in a row (ngspice does so at breakpoints) keeps its later row.
     """
     p = Path(path)
     if not p.is_file():
@@ -40,10 +41,15 @@ def read_wrdata(path):
         raise ValueError(f"{path}: {len(rows)} data row, need at least 2")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value")
-    bad = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
+    step = np.diff(data[:, 0])
+    bad = np.nonzero(step < 0)[0]
     if bad.size:
         raise ValueError(f"{path}: {names[0]} does not increase after row {bad[0] + 1} "
                          f"({data[bad[0], 0]!r} then {data[bad[0] + 1, 0]!r})")
+    # ngspice writes a breakpoint's time twice (design review R20): keep the later row
+    data = data[np.concatenate([step != 0, [True]])]
+    if len(data) < 2:
+        raise ValueError(f"{path}: one distinct time point, need at least 2")
     return {name: data[:, j].copy() for j, name in enumerate(names)}
 
 
@@ -152,3 +158,42 @@ def amplitude(t, v, t_from, t_to):
     tp, vp = envelope(t, v)
     sel = (tp >= c[0]) & (tp <= c[-1])
     return float(np.mean(vp[sel]))
+
+
+def settling_time(t, v, t_event, t_to, f_final, tol=1e-3, periods=8):
+    """Time from t_event until the frequency of v stays within tol of f_final up to t_to.
+
+    The frequency is taken over each run of `periods` whole periods (interpolated rising zero
+    crossings), and dated at the run's last crossing; the settling time is the date of the first
+    run after which every run up to t_to lies within tol, less t_event (0 if every run after
+    t_event does). Raises ValueError when no run after t_event holds, or when fewer than
+    `periods` whole periods lie between t_event and t_to.
+    """
+    c = crossings(t, v)
+    c = c[(c >= t_event) & (c <= t_to)]
+    if c.size < periods + 1:
+        raise ValueError(f"{max(c.size - 1, 0)} whole periods between {t_event:g} and {t_to:g} s, "
+                         f"need at least {periods}")
+    f = periods / (c[periods:] - c[:-periods])
+    ok = np.abs(f - f_final) <= tol * f_final
+    if not ok[-1]:
+        raise ValueError(f"not settled at {t_to:g} s: {f[-1] / 1e9:.5f} GHz against {f_final / 1e9:.5f} GHz")
+    bad = np.nonzero(~ok)[0]
+    if bad.size == 0:
+        return 0.0
+    return float(c[periods + bad[-1] + 1] - t_event)
+
+
+def least_envelope(t, v, t_from, t_to, period):
+    """Least envelope of v between t_from and t_to: the smallest peak |v| over any span of one
+    `period` (pass the longest period the signal may have), so that a dead stretch with no zero
+    crossing reads as small as it is. v is sampled on a grid of period/40 by linear
+    interpolation."""
+    t, v = _check(t, v)
+    if not (t[0] <= t_from < t_to <= t[-1]) or t_to - t_from < period:
+        raise ValueError(f"window {t_from:g}..{t_to:g} s is not inside the trace or shorter than a period")
+    dt = period / 40
+    grid = np.arange(t_from, t_to, dt)
+    a = np.abs(np.interp(grid, t, v))
+    span = np.lib.stride_tricks.sliding_window_view(a, 40)
+    return float(np.min(np.max(span, axis=1)))

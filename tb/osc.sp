@@ -4,15 +4,14 @@
 * ten1 (stores 8 for the low band, core on); band rises at ten2 while enabled: the high band
 * runs on its code preset at power-up, 8. Vtune 0.6 V through 10 kohm with 1 pf; ibias 50 uA
 * through 1 Mohm || 1 pF. Outputs load the CML divide-by-two (own supply copy).
-* Each band's window (from ten2 - 80 ns = 1720 ns, and from tend - 30 ns = 2270 ns) measures the
-* carrier and the divider's output from interpolated zero crossings; ratio = carrier / divider.
-* The low band starts some 300 ns after en (tail filter, then growth from the simulator's own
-* noise) and the divider, which free-runs near 4.5 GHz while its input is idle, locks ~150 ns
-* later: hence 800 ns between en and the band change.
+* Each band's window (from ten2 - 80 ns, and from tend - 30 ns) measures the carrier and the
+* divider's output from interpolated zero crossings; ratio = carrier / divider. The reset
+* releases before en (300 ns); the low band then has 520 ns to start and the divider to lock
+* (doc/failures.md 10), the high band 420 ns after the band change; the run ends at its last window.
 * Steps: at most 8 ps (25 points a period at 5 GHz), stated as the plan allows for osc.
 .include ../spice/mirto.spice
 .include cml_div2.spice
-.param ten1=1000n ten2=1800n tend=2300n tr=100p
+.param ten1=300n ten2=900n tend=1350n tr=100p
 vdd vdd 0 pwl(0 0 100n {vdd})
 vddl vddl 0 pwl(0 0 100n {vdd})
 iib 0 ibias dc 50u
@@ -48,14 +47,14 @@ altermod @xdut.xana.xcore.xcv2:dsubw[tlevc]=1
 run
 let vo = v(outp) - v(outn)
 let vq = v(xdiv.sq) - v(xdiv.sqn)
-meas tran lc1 when vo=0 rise=1 td=1720n
-meas tran lc2 when vo=0 rise=81 td=1720n
-meas tran ld1 when vq=0 rise=1 td=1720n
-meas tran ld2 when vq=0 rise=41 td=1720n
-meas tran hc1 when vo=0 rise=1 td=2270n
-meas tran hc2 when vo=0 rise=101 td=2270n
-meas tran hd1 when vq=0 rise=1 td=2270n
-meas tran hd2 when vq=0 rise=51 td=2270n
+meas tran lc1 when vo=0 rise=1 td=820n
+meas tran lc2 when vo=0 rise=81 td=820n
+meas tran ld1 when vq=0 rise=1 td=820n
+meas tran ld2 when vq=0 rise=41 td=820n
+meas tran hc1 when vo=0 rise=1 td=1320n
+meas tran hc2 when vo=0 rise=101 td=1320n
+meas tran hd1 when vq=0 rise=1 td=1320n
+meas tran hd2 when vq=0 rise=51 td=1320n
 let low_carrier_ghz = 80/(lc2-lc1)/1e9
 let low_div_ratio = (80/(lc2-lc1))/(40/(ld2-ld1))
 let high_carrier_ghz = 100/(hc2-hc1)/1e9

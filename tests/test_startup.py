@@ -163,3 +163,35 @@ def test_cli_fails(tmp_path):
     assert r.returncode == 1 and "no column 'v(out)'" in r.stderr
     r = run_cli(tmp_path / "absent.txt", "--enable", T_EN, "--band", *BAND)
     assert r.returncode == 1 and "no such file" in r.stderr
+
+
+# ---- against the steady amplitude of a settled short run (R17, R19)
+
+def test_reference_sets_the_90_percent_level():
+    t, v = trace(logistic)
+    r = t90(t, v, T_EN, BAND, reference=0.62)
+    assert r.final == 0.62
+    assert r.t90 == pytest.approx(200e-9 + 10e-9 * math.log(9), abs=0.5e-9)
+    # a reference 1.5% higher moves the 90% level up and t90 later, still within tolerance
+    later = t90(t, v, T_EN, BAND, reference=0.62 * 1.015)
+    assert later.final == pytest.approx(0.6293) and later.t90 > r.t90
+
+
+@pytest.mark.parametrize("ratio", [1.03, 0.97])
+def test_envelope_off_the_reference_fails(ratio):
+    # settled at 0.62 V, but the settled short run says 3% more (or less): not the final amplitude
+    t, v = trace(logistic)
+    with pytest.raises(StartupError, match="off the settled short run"):
+        t90(t, v, T_EN, BAND, reference=0.62 * ratio)
+
+
+def test_still_rising_envelope_fails_against_reference():
+    # the first build's failure (R19): 1.5% rise over the last 100 ns passes the spread test,
+    # but the envelope is still 4% below the steady amplitude
+    def amp(t):
+        return 0.6 * (1 + 0.015 * np.clip((t - T_EN - 400e-9) / 100e-9, 0, 1)) * np.clip((t - T_EN) / 50e-9, 0, 1)
+
+    t, v = trace(amp)
+    assert t90(t, v, T_EN, BAND).final == pytest.approx(0.6045, rel=3e-3)
+    with pytest.raises(StartupError, match="off the settled short run"):
+        t90(t, v, T_EN, BAND, reference=0.6 * 1.055)

@@ -52,7 +52,8 @@ def write(tmp_path, lines, name="w.txt"):
     ("extra_field", "fields"),
     ("non_numeric", "non-numeric"),
     ("time_back", "does not increase"),
-    ("time_repeat", "does not increase"),
+    ("time_repeat_back", "does not increase"),
+    ("all_one_time", "one distinct time"),
     ("no_header", "column names"),
     ("nan", "NaN"),
 ])
@@ -66,12 +67,28 @@ def test_read_bad_files(tmp_path, good_lines, case, match):
         "extra_field": [h] + rows[:10] + [rows[10] + " 1.0"],
         "non_numeric": [h] + rows[:5] + [rows[5].replace("e", "x", 1)] + rows[6:],
         "time_back": [h] + rows[:5] + [rows[6], rows[5]] + rows[7:],
-        "time_repeat": [h] + rows[:5] + [rows[5], rows[5]] + rows[6:],
+        "time_repeat_back": [h] + rows[:5] + [rows[5], rows[5], rows[4]] + rows[6:],
+        "all_one_time": [h, rows[3], rows[3], rows[3]],
         "no_header": rows,
         "nan": [h] + rows[:5] + ["1.0e-10 nan 0.0"],
     }[case]
     with pytest.raises(ValueError, match=match):
         wave.read_wrdata(write(tmp_path, lines))
+
+
+REPEAT_FILE = CASES / "repeat_wrdata.txt"   # sine_wrdata.txt with row 100's time written twice
+
+
+def test_read_repeated_time_keeps_later_row():
+    """R20: ngspice writes a breakpoint's time twice; the reader keeps the later of the two rows."""
+    d = wave.read_wrdata(REPEAT_FILE)
+    good = wave.read_wrdata(NG_FILE)
+    assert len(d["time"]) == len(good["time"]) and np.all(np.diff(d["time"]) > 0)
+    i = int(np.nonzero(d["time"] == good["time"][99])[0][0])
+    # the earlier copy holds 9.0 on both sides, the later the file's own values
+    assert d["v(outp)"][i] == good["v(outp)"][99] and d["v(outn)"][i] == good["v(outn)"][99]
+    f, _ = wave.frequency(d["time"], d["v(outp)"] - d["v(outn)"], 0, 5e-9)
+    assert f == pytest.approx(1e9, rel=1e-4)
 
 
 def test_read_missing_file(tmp_path):
@@ -196,3 +213,66 @@ def test_amplitude_is_mean_of_period_peaks():
     tp, vp = wave.envelope(t, v)
     assert wave.amplitude(t, v, 0, t[-1]) == pytest.approx(np.mean(vp), rel=1e-12)
     assert wave.amplitude(t, v, 0, t[-1]) == pytest.approx(0.4, rel=0.01)
+
+
+# ---- settling time and least envelope (hop bench, design review R21)
+
+def chirp(f0, f1, tau, t_step, t_end, amp_of_t=None, ppp=40, seed=3):
+    """Sine whose frequency steps at t_step from f0 towards f1 with time constant tau."""
+    rng = np.random.default_rng(seed)
+    n = int(t_end * max(f0, f1) * ppp)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(0.7, 1.3, n) / (max(f0, f1) * ppp))])
+    t = t[t <= t_end]
+    x = np.clip(t - t_step, 0, None)
+    f = np.where(t < t_step, f0, f1 + (f0 - f1) * np.exp(-x / tau))
+    # phase: integral of f
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    amp = np.ones_like(t) if amp_of_t is None else amp_of_t(t)
+    return t, amp * np.sin(phase)
+
+
+def test_settling_time_of_an_exponential():
+    # 3.8 -> 4.9 GHz with tau 20 ns: within 0.1% once exp(-x/tau) * 1.1/4.9 <= 1e-3, x = tau ln 224.5
+    t, v = chirp(3.8e9, 4.9e9, 20e-9, 100e-9, 400e-9)
+    s = wave.settling_time(t, v, 100e-9, 400e-9, 4.9e9)
+    expect = 20e-9 * np.log(1.1 / 4.9 / 1e-3)
+    # a run of 8 periods is dated at its end: up to 8 periods (1.6 ns) later than the instant
+    assert expect <= s <= expect + 2.5e-9
+    # slower settling reads longer, in proportion
+    t2, v2 = chirp(3.8e9, 4.9e9, 40e-9, 100e-9, 600e-9)
+    assert wave.settling_time(t2, v2, 100e-9, 600e-9, 4.9e9) == pytest.approx(2 * expect, abs=3e-9)
+
+
+def test_settling_downward_step_and_already_settled():
+    t, v = chirp(4.9e9, 3.8e9, 10e-9, 50e-9, 300e-9)
+    s = wave.settling_time(t, v, 50e-9, 300e-9, 3.8e9)
+    assert 10e-9 * np.log(1.1 / 3.8 / 1e-3) <= s <= 10e-9 * np.log(1.1 / 3.8 / 1e-3) + 3e-9
+    # measured from after the step has settled: zero
+    assert wave.settling_time(t, v, 200e-9, 300e-9, 3.8e9) == 0.0
+
+
+def test_settling_fails_when_not_settled_or_too_short():
+    t, v = chirp(3.8e9, 4.9e9, 100e-9, 100e-9, 300e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        wave.settling_time(t, v, 100e-9, 300e-9, 4.9e9)
+    with pytest.raises(ValueError, match="whole periods"):
+        wave.settling_time(t, v, 100e-9, 101e-9, 4.9e9)
+
+
+def test_least_envelope_finds_a_dip():
+    # envelope 0.47 V falling to 0.01 V at 200 ns (Gaussian dip of 3 ns), then back
+    def amp(t):
+        return 0.47 - 0.46 * np.exp(-((t - 200e-9) / 3e-9) ** 2)
+
+    t, v = chirp(4.9e9, 3.8e9, 2e-9, 198e-9, 400e-9, amp_of_t=amp)
+    least = wave.least_envelope(t, v, 150e-9, 350e-9, 1 / 3.5e9)
+    assert 0.01 <= least <= 0.03
+    assert wave.least_envelope(t, v, 250e-9, 350e-9, 1 / 3.5e9) == pytest.approx(0.47, rel=0.01)
+
+
+def test_least_envelope_of_a_dead_stretch_and_bad_window():
+    t = np.linspace(0, 100e-9, 20001)
+    v = np.where((t > 40e-9) & (t < 50e-9), 0.0, 0.4 * np.sin(2 * np.pi * 4e9 * t))
+    assert wave.least_envelope(t, v, 10e-9, 90e-9, 1 / 3.5e9) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(ValueError):
+        wave.least_envelope(t, v, 10e-9, 200e-9, 1 / 3.5e9)

@@ -1,0 +1,60 @@
+"""Bench `startup`: high-band start-up time of the whole MIRTO circuit (command bench).
+
+At the corner (its supply and temperature, `at` points included), for code 15 and Vtune 0.15 V:
+  1. a settled short run of mirto_analog (mirto.vco) gives the steady differential amplitude at
+     the divider input, made by this bench at this point (design review R17, R19);
+  2. the whole circuit (mirto.whole) from a VDD ramp: band 1 and trim 15 on the pins from the
+     ramp's end, en rising at T_EN, which writes code 15 for the high band and turns the core,
+     its tail and the band-switch boost on; the only kick is seeded noise across the tank
+     (trrandom, sized from the tank's .noise run, tb/blocks/tank_noise.sp: 1.16e-11 A/rtHz,
+     sigma 1.16 uA at 50 ps); the run ends 1.4 us after en.
+t90 counts from the en edge to 90% of the steady amplitude (mirto.startup.t90 with that
+reference); the run fails unless every period's peak in its last 100 ns lies within 2% of the
+steady amplitude, >= 0.3 V, above the gap between the bands. Prints t90_ns, final_mv,
+steady_mv, f_ghz and the points simulated. Exits non-zero when a run fails.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import startup, vco, wave, whole
+
+CODE, VTUNE = 15, 0.15
+T_RUN = 1.4e-6      # after en
+KICK = "* the seeded kick: tank noise current between p and n\ninz xdut.xana.p xdut.xana.n dc 0 trrandom(2 50p 0 1.16u 0)"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    steady = vco.oscillate(header, netlist, 1, CODE, VTUNE, folder / "steady")
+    print(f"steady_mv = {steady.swing_v * 1e3:.2f}")
+    run = folder / "whole"
+    run.mkdir(exist_ok=True)
+    t_en = whole.T_EN
+    text = whole.deck(header, netlist, run, f"startup: high band, code {CODE}, Vtune {VTUNE} V", VTUNE,
+                      en=[(t_en, 1)], band=[(whole.T_RAMP, 1)], code_at=[(0.0, 0), (whole.T_RAMP, CODE)],
+                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd, extra=KICK)
+    data = vco.simulate(text, run)
+    t, vo = data["time"], data["v(outp)"] - data["v(outn)"]
+    try:
+        r = startup.t90(t, vo, t_en, (vco.GAP_HZ, 6e9), reference=steady.swing_v)
+    except (startup.StartupError, ValueError) as error:
+        raise vco.RunError(f"start-up: {error}") from None
+    tp, vp = wave.envelope(t, vo)
+    print(f"t90_ns = {r.t90 * 1e9:.2f}")
+    print(f"final_mv = {float(np.mean(vp[tp >= t[-1] - 100e-9])) * 1e3:.2f}")
+    print(f"f_ghz = {r.f_hz / 1e9:.5f}")
+    print(f"whole_points = {len(t)}")
+    print(f"points = {steady.points + len(t)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except vco.RunError as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        sys.exit(1)
