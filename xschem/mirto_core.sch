@@ -4,11 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {mirto_core: the drawn core of the MIRTO VCO (hand-written schematic).
-Cross-coupled sg13_lv NMOS pair to ground, fed at the coil centre tap ct by a two-leg PMOS
-mirror tail (gate vtg, RC-filtered in mirto_bias); accumulation MOS varactors with their well
-on vtune; a 4-bit binary cap_cmim bank with sg13_lv switches; the wide band switch across the
-coil's inner-turn taps t1-t2. Wire loads (cparasitic) are estimates until the core is drawn.} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=p}
@@ -73,8 +68,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l115 lab=xn}
 C {lab_pin.sym} 2380 0 0 0 {name=l116 lab=bsg}
 C {lab_pin.sym} 2420 30 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l118 lab=vss}
-T {M1/M2: cross-coupled pair, 120u/0.13u each (24 fingers of 5 um): gm ~35 mS at 4 mA for a
-small-signal loop gain ~3 on the high band's 145 ohm tank; Vgs ~0.53 V sets Vct} 40 210 0 0 0.2 0.2 {}
+T {M1/M2: 120u/0.13u (24 x 5 um): gm ~35 mS at 4 mA, loop gain ~3 on the high band's 145 ohm tank} 40 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l29 lab=p}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=n}
@@ -85,18 +79,14 @@ C {lab_pin.sym} 320 270 0 1 {name=l33 lab=n}
 C {lab_pin.sym} 280 300 0 0 {name=l34 lab=p}
 C {lab_pin.sym} 320 330 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l36 lab=vss}
-T {MBS: band switch across the inner-turn taps, 700u/0.13u (70 x 10 um): Ron ~1 ohm at
-Vgs = bsg - ct = 1.2 V, i.e. <= 15% of the high band's coil loss; ~0.4 pF a tap when off} 640 210 0 0 0.2 0.2 {}
+T {MBS: 700u/0.13u (70 x 10 um): Ron ~1 ohm at bsg - ct = 1.2 V (<= 15% of the high band's coil loss); ~0.4 pF a tap off} 640 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MBS l=0.13u w=700u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l37 lab=t1}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=bsg}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=t2}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
-T {CV1-CV2: sg13_hv_svaricap 9.74u/0.8u, Nx = 10: each gives p and n 0.25-0.38 pF over Vtune
-0.15-1.05 V; two give ~0.72 pF a side and ~7.5% tuning: >= 3% each side of V_trim for the 3.5%
-bands with half an LSB and drift, yet inside the +-10% band windows (three gave 11%).
-The kit symbol's pins read G2 bn G1 NW in netlist order, which the model takes as G1 W G2 bn:
-left = p, top = well (vtune), right = n, bottom = substrate.} 900 210 0 0 0.2 0.2 {}
+T {CV1-CV2: svaricap 9.74u/0.8u, Nx = 10, ~0.36 pF a side each: ~7.5% tuning (three gave 11%, past the band windows).
+Pins in netlist order G1 W G2 bn: p, vtune (well), n, substrate} 900 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 1000 330 0 0 {name=CV1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 960 330 0 0 {name=l41 lab=p}
 C {lab_pin.sym} 1000 300 0 0 {name=l42 lab=vtune}
@@ -107,20 +97,15 @@ C {lab_pin.sym} 1160 330 0 0 {name=l45 lab=p}
 C {lab_pin.sym} 1200 300 0 0 {name=l46 lab=vtune}
 C {lab_pin.sym} 1240 330 0 1 {name=l47 lab=n}
 C {lab_pin.sym} 1200 360 0 0 {name=l48 lab=vss}
-T {CFA/CFB: fixed 0.115 pF cap_cmim (8.76 um square) each, p-n and n-p so that each side gets one
-top and one bottom plate: 0.46 pF a side of linear, high-Q capacitance that holds the centre of
-both bands while the varactors and the bank keep the +-10% band windows (design review R8)} 1320 420 0 0 0.2 0.2 {}
+T {CFA/CFB: 0.115 pF cap_cmim each, crossed so that each side gets a top and a bottom plate: linear high-Q C at the bands' centre} 1320 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 330 0 0 {name=CFA model=cap_cmim w=8.76e-6 l=8.76e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 300 0 0 {name=l49 lab=p}
 C {lab_pin.sym} 1400 360 0 0 {name=l50 lab=n}
 C {sg13g2_pr/cap_cmim.sym} 1500 330 0 0 {name=CFB model=cap_cmim w=8.76e-6 l=8.76e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 300 0 0 {name=l51 lab=n}
 C {lab_pin.sym} 1500 360 0 0 {name=l52 lab=p}
-T {Trim bank, binary 1:2:4:8 of a unit: per side a 4.32 um square cap_cmim (28 fF) in series with
-a differential sg13_lv switch 16u/0.13u per unit (Ron ~40 ohm, Q ~30 at 4.9 GHz); off, its
-S/D sit at VDD through 20 kohm rppd (swb = VDD), so ~10 fF remains: LSB ~18 fF a side (~0.6% in f;
-a 40 fF unit gave 1% and a trim span past the band windows).
-On, swb = 0 and the rppd pull the S/D to ground.} 0 480 0 0 0.2 0.2 {}
+T {Bank: 1:2:4:8 units of a 4.32 um cap_cmim (28 fF) in series with a 16u/0.13u switch (Ron ~40 ohm, Q ~30); off, S/D at VDD
+through 20 kohm rppd (swb = 1) leave ~10 fF: LSB ~18 fF a side, ~0.6% in f (40 fF units overshot the band windows)} 0 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CB0A model=cap_cmim w=4.32e-6 l=4.32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l53 lab=p}
 C {lab_pin.sym} 0 630 0 0 {name=l54 lab=a0}
@@ -189,8 +174,7 @@ C {lab_pin.sym} 2100 630 0 0 {name=l98 lab=swb3}
 C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=RB3B w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 570 0 0 {name=l99 lab=b3}
 C {lab_pin.sym} 2200 630 0 0 {name=l100 lab=swb3}
-T {Estimated wire loads until the core is drawn: tank nodes 30 fF (wide top metal to the coil),
-centre tap 20 fF, inner-turn taps 15 fF} 0 780 0 0 0.2 0.2 {}
+T {Estimated wire loads until drawn: tank 30 fF, centre tap 20 fF, inner-turn taps 15 fF} 0 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l101 lab=p}
 C {lab_pin.sym} 0 930 0 0 {name=l102 lab=vss}

@@ -4,10 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {mirto_drv: one kit standard-cell buffer (transistor level from the kit's SPICE) per control line (sw3: two in parallel),
-between the logic's outputs (l_*) and the core's control nets. Each is sized for a 10-90% edge under
-200 ps at ss, -20 C, 1.08 V into its load, as measured by tb/blocks/ctrl_cosim.sp at that corner
-(the kit's slow Liberty, 1.08 V and 125 C, is faster than -20 C at 1.08 V for these cells).} -600 -1000 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -860 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -830 0 0 {name=p2 lab=vss}
 C {iopin.sym} -560 -800 0 0 {name=p3 lab=l_sw3}
@@ -38,9 +34,7 @@ C {lab_pin.sym} -40 -825 0 0 {name=l23 lab=l_sw3}
 C {lab_pin.sym} 40 -825 0 1 {name=l24 lab=sw3}
 C {lab_pin.sym} -40 -860 0 0 {name=l1 lab=l_sw3}
 C {lab_pin.sym} 40 -860 0 1 {name=l2 lab=sw3}
-T {sw3: x1 + x12, two buf_16 in parallel (inputs and outputs tied) into the MSB switch gates,
-~0.33 pF (8 x 20u/0.13u + pull-downs + wire): one buf_16, the kit's largest buffer, gave
-212 ps rise at ss, -20 C, 1.08 V; the pair gives the edge margin} 140 -880 0 0 0.2 0.2 {}
+T {sw3: two buf_16 in parallel into ~0.33 pF of MSB gates (one gave 212 ps at ss, -20 C, 1.08 V; target < 200 ps)} 140 -880 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_16.sym} 0 -790 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 -790 0 0 {name=l3 lab=l_sw2}
 C {lab_pin.sym} 40 -790 0 1 {name=l4 lab=sw2}
