@@ -154,3 +154,79 @@ that shows it.
        20 uA load step on the block's own netlist.
      - project rows ``bsw_loop_phase_margin`` (>= 45 deg) and ``bsw_loop_ringing`` at every
        corner and both temperatures.
+
+Amendments after the first build (R14-R22)
+------------------------------------------
+
+The first transistor build missed pushing, over-volted a bank switch during a band hop, left the
+divider load dead at ss, -20 C, stopped every 85 C run on the varactor's well diode and spent
+42 min in CI. The amended plan was reviewed the same way (R14-R18); R19-R22 were found in the
+first build's waveforms. Figures below name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - A POR set to release at 0.95 V at tt is made of device thresholds that rise 22-25% at ss,
+       -20 C: it would release at 1.16-1.19 V, so at 1.08 V the macro stays off.
+     - fatal
+     - A level-detecting ``mirto_por`` with its threshold near 0.75 V at tt, hysteresis and a
+       delay of its own; a dip below it resets.
+     - @R14@
+   * - R15
+     - A pinned reference with the 0.5 um tail still rises 2.5-5.3% over 1.08-1.32 V; no room
+       for a cascode.
+     - serious
+     - Replica-regulated tail gate with a reference that does not follow VDD.
+     - @R15@
+   * - R16
+     - bsg - ct at +-30 mV moves the 700 um switch's Ron enough for 8-11 MHz/V.
+     - serious
+     - Superseded by R22 (+-3 mV).
+     - as R22
+   * - R17
+     - The start-up run ended 0.9 us after en: its settled window fell 16-116 ns after t90.
+     - serious
+     - The start-up run lasts en + 1.4 us, t90 from the en edge, the settled window in its last
+       100 ns.
+     - ``startup`` (``mirto.bench_startup``) at every corner and both temperatures;
+       tests/test_startup.py.
+   * - R18
+     - CPU: the plan's runs summed to 3.6 M points; the hop at 50 points a period was 26 min.
+     - serious
+     - Whole-circuit runs from en at 300 ns, ended at their last window; the hop at 25 points a
+       period (8 ps) with its error from one step-halving run (``make hop-halving``).
+     - The README's CI record (wall time, longest run, points of each bench).
+   * - R19
+     - Start-up: nothing grew for 340-540 ns after en; the envelope crept up with tau ~250 ns,
+       and a last-100 ns settling test alone took a still-rising envelope as final.
+     - serious
+     - t90 against the steady amplitude of a settled short run made by the same bench at the
+       same point; tail bias and bsg brought up fast at enable.
+     - ``startup``; tests/test_startup.py (a still-rising envelope fails against the reference).
+   * - R20
+     - ngspice writes a breakpoint's time twice; the reader rejected the file (ff, -20 C lost
+       its t90).
+     - serious
+     - ``mirto.wave.read_wrdata`` keeps the later of two rows with the same time, and still
+       rejects decreasing time, garbled and truncated data.
+     - tests/test_wave.py with tests/cases/repeat_wrdata.txt.
+   * - R21
+     - Hop back to the low band: the half-on band switch spoils the inner turn's Q and the
+       envelope at the divider input fell to ~10 mV for a few ns.
+     - minor
+     - @R21fix@
+     - ``hop`` prints each hop's settling time (to 0.1%) and least envelope
+       (``settle_high_ns``, ``settle_low_ns``, ``least_high_mv``, ``least_low_mv``).
+   * - R22
+     - With the tail held at a fixed current, bsg - ct still rose 22-24 mV from 1.08 to 1.32 V
+       and f rose 44-54 MHz/V in the high band.
+     - serious
+     - bsg - ct within +-3 mV over the supply range; the band-switch reference mirror pinned.
+     - @R22@

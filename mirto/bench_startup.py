@@ -2,12 +2,15 @@
 
 At the corner (its supply and temperature, `at` points included), for code 15 and Vtune 0.15 V:
   1. a settled short run of mirto_analog (mirto.vco) gives the steady differential amplitude at
-     the divider input, made by this bench at this point (design review R17, R19);
+     the divider input, made by this bench at this point and at the whole run's largest step,
+     so that both see the same integration (design review R17, R19);
   2. the whole circuit (mirto.whole) from a VDD ramp: band 1 and trim 15 on the pins from the
      ramp's end, en rising at T_EN, which writes code 15 for the high band and turns the core,
-     its tail and the band-switch boost on; the only kick is seeded noise across the tank
-     (trrandom, sized from the tank's .noise run, tb/blocks/tank_noise.sp: 1.16e-11 A/rtHz,
-     sigma 1.16 uA at 50 ps); the run ends 1.4 us after en.
+     its tail and the band-switch boost on; the only kick is noise across the tank for the
+     first 500 ns after en, a PWL of Gaussian samples every 50 ps seeded by SIGNOFF_SEED, sized
+     from the tank's .noise run (tb/blocks/tank_noise.sp: 1.16e-11 A/rtHz, so sigma 1.16 uA at
+     50 ps); the run ends 1.4 us after en. (trrandom's steps set a breakpoint every 50 ps for
+     the whole run, which held the step near 2 ps and doubled the points.)
 t90 counts from the en edge to 90% of the steady amplitude (mirto.startup.t90 with that
 reference); the run fails unless every period's peak in its last 100 ns lies within 2% of the
 steady amplitude, >= 0.3 V, above the gap between the bands. Prints t90_ns, final_mv,
@@ -23,21 +26,34 @@ from . import startup, vco, wave, whole
 
 CODE, VTUNE = 15, 0.15
 T_RUN = 1.4e-6      # after en
-KICK = "* the seeded kick: tank noise current between p and n\ninz xdut.xana.p xdut.xana.n dc 0 trrandom(2 50p 0 1.16u 0)"
+KICK_DT, KICK_SIGMA, KICK_S = 50e-12, 1.16e-6, 500e-9
+
+
+def kick(t_en, seed):
+    """The seeded noise kick: a PWL current between p and n from en for KICK_S, then 0."""
+    n = int(round(KICK_S / KICK_DT))
+    rng = np.random.default_rng(seed)
+    values = rng.normal(0.0, KICK_SIGMA, n)
+    pairs = [f"{t_en + k * KICK_DT:.9g} {v:.4g}" for k, v in enumerate(values)]
+    pairs += [f"{t_en + n * KICK_DT:.9g} 0"]
+    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return ("* the seeded kick: tank noise current between p and n\n"
+            f"inz xdut.xana.p xdut.xana.n pwl(0 0 {t_en - KICK_DT:.6g} 0\n+ " + "\n+ ".join(lines) + ")")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    steady = vco.oscillate(header, netlist, 1, CODE, VTUNE, folder / "steady")
+    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    steady = vco.oscillate(header, netlist, 1, CODE, VTUNE, folder / "steady", tmax=whole.STEP)
     print(f"steady_mv = {steady.swing_v * 1e3:.2f}")
     run = folder / "whole"
     run.mkdir(exist_ok=True)
     t_en = whole.T_EN
     text = whole.deck(header, netlist, run, f"startup: high band, code {CODE}, Vtune {VTUNE} V", VTUNE,
                       en=[(t_en, 1)], band=[(whole.T_RAMP, 1)], code_at=[(0.0, 0), (whole.T_RAMP, CODE)],
-                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd, extra=KICK)
+                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd, extra=kick(t_en, seed))
     data = vco.simulate(text, run)
     t, vo = data["time"], data["v(outp)"] - data["v(outn)"]
     try:

@@ -101,12 +101,15 @@ def varactor_update(prefix):
     return "\n".join(f"altermod @{prefix}{name}:dsubw[tlevc]=1" for name in VARACTORS)
 
 
-def deck(header, netlist, band, code, vtune, settle=10e-9, window=2 * 25, steps_per_period=80, probes=(), state=None):
+def deck(header, netlist, band, code, vtune, settle=10e-9, window=2 * 25, steps_per_period=80, probes=(), state=None,
+         tmax=None):
     """A short run's deck text. window: periods measured (two halves compared); probes: more
-    node voltages to write (names inside mirto_analog, e.g. xcore.a3)."""
+    node voltages to write (names inside mirto_analog, e.g. xcore.a3); tmax: a largest step of
+    the caller's, in place of 80 points a period (a whole-circuit bench's reference run)."""
     f = F_NOMINAL[band]
     t_meas = window / f
-    tmax = 1 / (f * 1.15) / steps_per_period      # 80 points a period even 15 % above the band
+    if tmax is None:
+        tmax = 1 / (f * 1.15) / steps_per_period      # 80 points a period even 15 % above the band
     t_stop = settle + t_meas
     ctrl = "\n".join(f"v{name} {name}s 0 dc {{{level}*vdd}}\nr{name} {name}s {name} 1k"
                      for name, level in word(band, code).items())
@@ -274,7 +277,7 @@ quit
     return state
 
 
-def oscillate(header, netlist, band, code, vtune, folder, probes=()):
+def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None):
     """One short run: deck, ngspice, figures; with probes, also the waveforms.
 
     A high-band run first settles the band-switch driver alone at a centre tap of 0.53 V; if the
@@ -287,7 +290,8 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=()):
     while True:
         if band == 1 and state is None:
             state = bsw_state(header, netlist, vct, folder / f"bsw{attempt}")
-        data = simulate(deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state), folder)
+        data = simulate(deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state, tmax=tmax),
+                        folder)
         points += len(data["time"])
         try:
             run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None)
