@@ -58,3 +58,42 @@ Each entry: what failed, in which run, its cause and its fix.
     band switch only conducts near ct + 0.9 V. Open; next: take the NAND's bsg input against ct.
 12. **The divider load does not divide at ss, -20 °C** (`osc`, ss_cold: ratio 1.000 in both bands).
     Not yet analysed; the bench load's latch gain at the slow corner is the first suspect.
+
+## Power-on reset (mirto_por)
+
+13. **The RC-delay POR released on a slow ramp as soon as its trigger could switch** (design
+    review R14; first build's `tb/blocks/por.sp`, checked only on 100 ns and 1 us ramps at 0.9 V).
+    Fix: a level detector (Mn1 against a 2 Mohm pull-up, on a divider of VDD) with hysteresis and
+    a delay that starts only once VDD is above the threshold (`tb/por.sp`).
+14. **A detector compared with a long PMOS pull-up tripped at 0.24 V** (block run, tt, 10 us
+    ramp). Both devices were below threshold at low VDD, and the NMOS's larger W/L won. Fix: a
+    resistor pull-up (rhigh, 2 Mohm), whose current is linear in VDD.
+15. **A long-channel detector spread 0.60-1.03 V** (rhigh divider, 1u/1u NMOS; tt, ss -20 C,
+    ff 85 C, 10 us ramp): the lv NMOS threshold at 1 um length moves 0.21/0.30/0.11 V over
+    those corners, at 0.13 um 0.38/0.47/0.28 V. Then with a 0.3u/0.13u NMOS on an all-rhigh
+    divider, 0.60/0.82/1.03 V (ff/tt/ss). Fix: rppd above the tap and rhigh below, so that the
+    ratio falls with temperature and at the fast resistor corner: 0.64/0.74/0.83 V.
+16. **The detector did not snap** (tt, 10 us ramp): with Mh driven from n1 itself, n1 took
+    600 ns (VDD 0.70-0.79 V) to fall, and the delay started anywhere in that span. Fix: Mh and the
+    delay are driven from n1 squared by two inverters (okb); the hysteresis then closes the loop.
+17. **A deep dip left the delay capacitor charged** (dip to 0 V, 100 ns edges, 300 ns at 0 V;
+    Cd to ground): c kept 0.25-0.34 V, and por_n rose again 50 ns (ss -20 C) after VDD passed
+    the threshold. With Cd tied to VDD instead, e came back up with VDD, but n1 (2 Mohm against
+    the resistor's own capacitance to ground) lagged the return, ok read high, and por_n reached
+    VDD/2 at VDD = 0.48 V. Fix: Rpu drawn over an n-well at VDD (body vdd), a stronger NMOS in
+    the first inverter, a NAND of ok with the delayed signal (por_n can't rise while the detector
+    is low), and 14 fF from VDD to the NAND output. Dips then miss 0 at every corner (`por`).
+
+## Divider load (tb/cml_div2.spice)
+
+18. **The divider load did not divide at ss, -20 C** (`osc`, ss_cold: ratio 1.000 in both
+    bands; case 12). In its own bench (`tb/div.sp`, tt) it also failed at 3.6 GHz, 300 mV
+    (ratio 1, 15 mV of output): its ring did not start. Cause: weak regeneration. With the
+    bench's 100 uA mirrored 6 x into 800 ohm loads and equal data and hold pairs, the ring sat
+    at its midpoint when idle at ss, -20 C (no free-running), and at tt it only free-ran at
+    90 mV. At ss, -20 C, 1.08 V the tails also sit in triode (tm 85 mV: 0.35 mA, not 0.6).
+    Fix: hold pairs 1.5 x the data pairs (12u), 1.05 kohm loads, tails 8 x the diode. It then
+    free-runs at 3.8-6.4 GHz input-referred and divides at every corner and crossing, at 3.6 and
+    5.1 GHz, 300 and 700 mV, also with a 30 ns envelope ramp. A wider, lower-density tail
+    (12u diode, 72u tails) was tried first and gave less at ss with fast resistors (no
+    free-running).
