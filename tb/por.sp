@@ -13,7 +13,8 @@
 *    again >= 50 ns after VDD passes vth on the way back (steps <= 0.5 ns).
 * Prints por_delay_ns (smallest of the three ramps), por_release_vdd_v (larger of the 1 ms and
 * 10 us ramps; on the 100 ns ramp VDD is at its final value by then), por_dip_misses,
-* por_idle_ua, and for information the thresholds, por_release_ns and por_points. A measure that
+* por_idle_ua, and for information the thresholds, por_release_ns, por_rise_ns (10-90% of the
+* first release on the 100 ns ramp) and por_points. A measure that
 * fails prints an Error line, which fails the run.
 .include ../sim/kit_tt.spice
 .include sg13g2_stdcell.spice
@@ -121,6 +122,16 @@ if (t03 < 0) | (tv < 0) | (trel < 0)
 end
 let d3 = (trel - tv)*1e9
 let rel_ns = trel*1e9
+let pr = v(por_n)/(v(vdd) + 1e-3)
+let t10 = -1
+let t90 = -1
+meas tran t10 when pr=0.1 rise=1 td=t03
+meas tran t90 when pr=0.9 rise=1 td=t03
+if (t10 < 0) | (t90 < t10)
+  echo "Error: por 100 ns ramp: no por_n edge"
+  let errors = errors + 1
+end
+let rise_ns = (t90 - t10)*1e9
 * each dip: por_n below 0.1 V while VDD is down, then a release >= 50 ns after VDD passes vth
 let misses = 0
 foreach k 1 2
@@ -167,6 +178,7 @@ echo "por_delay_100ns_ns = $&d3"
 echo "por_vth_rise_v = $&vth"
 echo "por_vth_fall_v = $&vthf"
 echo "por_release_ns = $&rel_ns"
+echo "por_rise_ns = $&rise_ns"
 echo "por_points = $&npts"
 echo "por_delay_ns = $&dmin"
 echo "por_release_vdd_v = $&vrel"

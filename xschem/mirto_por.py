@@ -18,8 +18,11 @@ def res(name,kind,x,y,a,b,l,body="vss"):
 def cap(name,x,y,a,b,w):
     P.append("C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}"%(x,y,name,w,w))
     lab(x,y-30,a); lab(x,y+30,b)
+def wire(name,x,y,net,c,ref="vss"):
+    P.append("C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}"%(x,y,name,c))
+    lab(x,y-30,net); lab(x,y+30,ref)
 hdr="v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
-S=dict(l1a='195e-6',l1b='883e-6',l2='220e-6',wn1='0.3u',lpu='676e-6',cd='21e-6',cdpf='0.66',lrd='300e-6',wny='1u',wmr='4u')
+S=dict(l1a='195e-6',l1b='883e-6',l2='220e-6',wn1='0.3u',ln1='0.13u',lpu='676e-6',cd='21e-6',cdpf='0.66',lrd='300e-6',wny='1u',wmr='4u')
 T("""mirto_por: power-on reset, a supply-level detector with hysteresis and a delay. Ports: vdd vss por_n.
 Mn1 compares a fraction of VDD (divider R1a R1b R2) with its own threshold against the pull-up Rpu;
 MPa MNa, MPb MNb square its output (ok high above the threshold) and close Mh (hysteresis).
@@ -37,8 +40,8 @@ res("R2","rhigh",-440,-320,"d","vss",S['l2'])
 T("R2: rhigh 0.5u x %s: d ~0.54 VDD rising; divider ~1 uA at 1.2 V"%S['l2'],-420,-350)
 pmos("Mh",-200,-560,"r1","okb","vdd","0.5u")
 T("Mh: 0.5u/0.13u switch across R1a (hysteresis)",-180,-600)
-nmos("Mn1",-200,-200,"n1","d","vss",S['wn1'])
-T("Mn1: %s/0.13u, short channel: its threshold (0.38 V at tt,\\n0.47 ss -20 C, 0.28 ff 85 C) sets the trip at ~0.4 uA"%S['wn1'],-180,-240)
+nmos("Mn1",-200,-200,"n1","d","vss",S['wn1'],S['ln1'])
+T("Mn1: %s/%s, short channel: its threshold (0.38 V at tt, 0.47 ss -20 C,\\n0.28 ff 85 C; at 1 um: 0.21/0.30/0.11) sets the trip at ~0.4 uA"%(S['wn1'],S['ln1']),-180,-240)
 res("Rpu","rhigh",-180,-380,"vdd","n1",S['lpu'],"vdd")
 T("Rpu: rhigh 0.5u x %s, ~2 MOhm: the current Mn1 must sink; linear\\nin VDD, so n1 stays high (reset) at low VDD; its TC lifts the trip when hot;\\nover an n-well at VDD (body vdd): its own capacitance lifts n1 with a fast ramp"%S['lpu'],-160,-410)
 cap("Cn",-60,-300,"vdd","n1","2.6e-6")
@@ -63,4 +66,7 @@ cap("Cz",1400,-180,"vdd","z","3e-6")
 T("Cz: MIM 3u x 3u, ~14 fF: z follows a fast ramp (por_n low)",1420,-140)
 pmos("MPo",1560,-480,"por_n","z","vdd","3u"); nmos("MNo",1560,-360,"por_n","z","vss","1.5u")
 T("MPo MNo: 3u/1.5u: drives the reset net (8 dfrbpq RESET_B,\\nthe delay cell, the AND gate, ~45 fF + wire)",1560,-300)
+for i,(net,c,ref) in enumerate([("r1","2f","vdd"),("d","2f","vss"),("n1","2f","vss"),("ok","2f","vss"),("okb","2f","vss"),("e","2f","vss"),("m","2f","vss"),("y","1f","vss"),("z","2f","vss")]):
+    wire("CW%d"%i,-600+120*i,100,net,c,ref)
+T("CW0-CW8: estimated wire loads of the block's inner nets (r1's short route runs beside VDD)",-600,160)
 open(os.path.join(os.path.dirname(os.path.abspath(__file__)),'mirto_por.sch'),'w').write(hdr+"\n"+"\n".join(P)+"\n")

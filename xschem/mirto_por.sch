@@ -37,7 +37,7 @@ C {lab_pin.sym} -180 -230 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} -220 -200 0 0 {name=l12 lab=d}
 C {lab_pin.sym} -180 -170 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=vss}
-T {Mn1: 0.3u/0.13u, short channel: its threshold (0.38 V at tt,\n0.47 ss -20 C, 0.28 ff 85 C) sets the trip at ~0.4 uA} -180 -240 0 0 0.2 0.2 {}
+T {Mn1: 0.3u/0.13u, short channel: its threshold (0.38 V at tt, 0.47 ss -20 C,\n0.28 ff 85 C; at 1 um: 0.21/0.30/0.11) sets the trip at ~0.4 uA} -180 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -180 -380 0 0 {name=Rpu w=0.5e-6 l=676e-6 model=rhigh body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 -410 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -180 -350 0 0 {name=l16 lab=n1}
@@ -135,3 +135,31 @@ C {lab_pin.sym} 1540 -360 0 0 {name=l78 lab=z}
 C {lab_pin.sym} 1580 -330 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1580 -360 0 0 {name=l80 lab=vss}
 T {MPo MNo: 3u/1.5u: drives the reset net (8 dfrbpq RESET_B,\nthe delay cell, the AND gate, ~45 fF + wire)} 1560 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -600 100 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -600 70 0 0 {name=l81 lab=r1}
+C {lab_pin.sym} -600 130 0 0 {name=l82 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} -480 100 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -480 70 0 0 {name=l83 lab=d}
+C {lab_pin.sym} -480 130 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -360 100 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -360 70 0 0 {name=l85 lab=n1}
+C {lab_pin.sym} -360 130 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -240 100 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -240 70 0 0 {name=l87 lab=ok}
+C {lab_pin.sym} -240 130 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -120 100 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -120 70 0 0 {name=l89 lab=okb}
+C {lab_pin.sym} -120 130 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 100 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 70 0 0 {name=l91 lab=e}
+C {lab_pin.sym} 0 130 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 120 100 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=l93 lab=m}
+C {lab_pin.sym} 120 130 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 100 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 240 70 0 0 {name=l95 lab=y}
+C {lab_pin.sym} 240 130 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 100 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 70 0 0 {name=l97 lab=z}
+C {lab_pin.sym} 360 130 0 0 {name=l98 lab=vss}
+T {CW0-CW8: estimated wire loads of the block's inner nets (r1's short route runs beside VDD)} -600 160 0 0 0.2 0.2 {}

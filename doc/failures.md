@@ -77,7 +77,7 @@ Each entry: what failed, in which run, its cause and its fix.
     600 ns (VDD 0.70-0.79 V) to fall, and the delay started anywhere in that span. Fix: Mh and the
     delay are driven from n1 squared by two inverters (okb); the hysteresis then closes the loop.
 17. **A deep dip left the delay capacitor charged** (dip to 0 V, 100 ns edges, 300 ns at 0 V;
-    Cd to ground): c kept 0.25-0.34 V, and por_n rose again 50 ns (ss -20 C) after VDD passed
+    Cd to ground): c kept 0.16-0.34 V, and por_n rose again 50 ns (ss -20 C) after VDD passed
     the threshold. With Cd tied to VDD instead, e came back up with VDD, but n1 (2 Mohm against
     the resistor's own capacitance to ground) lagged the return, ok read high, and por_n reached
     VDD/2 at VDD = 0.48 V. Fix: Rpu drawn over an n-well at VDD (body vdd), a stronger NMOS in
