@@ -97,3 +97,23 @@ Each entry: what failed, in which run, its cause and its fix.
     5.1 GHz, 300 and 700 mV, also with a 30 ns envelope ramp. A wider, lower-density tail
     (12u diode, 72u tails) was tried first and gave less at ss with fast resistors (no
     free-running).
+19. **A long-channel detector lost its gain** (Mn1 0.15u/10u on an all-rhigh divider, k = 0.71;
+    `por`, ss_cold and ff_hot): near its zero-TC point its V_GS at 0.3 uA moves only 0.45-0.63 V
+    over tt, ss/ff and both temperatures (0.3u/0.13u: 0.32-0.54 V), but gm Rpu fell to ~2, n1
+    crept down over 0.2 V of VDD, and the first inverter set the trip: 0.67 V at ss -20 C
+    (falling 0.48 V), a 1 ms delay of 880 ns and a missed dip. Back to the short device.
+20. **The 1 ms ramp stopped at the detector's snap** ('Timestep too small ... xpor.r1', ff,
+    -20 C, 1.32 V block run; then tt and ff_hot once 2 fF wire loads to ground were added on the
+    inner nets). Mh shorts R1a in one step and r1 jumps to VDD. Fix: r1's wire load to VDD (its
+    route runs beside the rail); every corner and crossing then completes at steps <= 1 us.
+21. **The threshold misses at the resistor crossings** (`tb/por.sp` run outside CI with the
+    crossing's models): ff, 85 C, res/cap wcs, 1.32 V: rising 0.494 V, falling 0.434 V, below
+    the 0.55 V at which the logic keeps its preset; ss, -20 C, res/cap bcs, 1.08 V: rising
+    0.972 V (release VDD 0.992 V, delay 62 ns: rows met). Cause: the divider's ratio (rppd over
+    rhigh) and Rpu's current follow the resistor corner; in the locked corners that corner
+    moves with the process and cancels part of Mn1's spread, at the crossings it adds to it
+    (k 0.494 at bcs, 0.571 at wcs; Rpu's current 0.6x, -22 mV at the gate). An all-rhigh divider
+    (k 0.53) gave 0.546 (ff, wcs) to 1.018 V (ss, bcs), and half-rppd 0.521 to 0.983 V: the
+    spread of a short NMOS threshold over ss cold and ff hot with either resistor corner is
+    ~1.9x, against a window of 0.55-1.0 V (1.8x). Open; next: a pull-up current that does not
+    follow the resistor corner (rppd), or a threshold sensed against a second device type.
