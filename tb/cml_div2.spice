@@ -8,23 +8,24 @@
 .subckt cml_div2 vdd vss ibias inp inn
 * bias: the bench's 100 uA into a 4u/0.5u diode; each tail mirrors it (its own current, not VDD's)
 xmb ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-* master latch: tail 8 x the diode (0.8 mA; at ss, -20 C, 1.08 V it sits in triode near 70 mV
-* and gives less); clock pair 8u/0.13u (the input load); data pair 8u/0.13u
-xtm tm ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=4 m=1
+* master latch: tail 6 x the diode (0.6 mA; at ss, -20 C, 1.08 V it sits in triode near 85 mV
+* and gives less); clock pair 8u/0.13u and the tail as before, so that the input load holds
+* (35.9 fF a side with the wire at tt, 35.4 before; 8 x tails gave 38.1); data pair 8u/0.13u
+xtm tm ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
 xckm1 sm inp tm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xckm2 hm inn tm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xdm1 mqn sqn sm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xdm2 mq sq sm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 * hold pair 12u/0.13u, 1.5 x the data pair: regeneration strong enough that the ring free-runs
-* (3.8-6.4 GHz input-referred over corners) and locks at once; with equal pairs it sat at its
-* midpoint at ss, -20 C (doc/failures.md)
+* (5.0-5.1 GHz input-referred at tt, ss_cold, ff_hot) and locks at once; with equal pairs it sat
+* at its midpoint at ss, -20 C (doc/failures.md)
 xhm1 mqn mq hm vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1
 xhm2 mq mqn hm vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-* loads: rsil 1u x 150u = 1.05 kohm: ~0.6 V swing a side at tt
+* loads: rsil 1u x 150u = 1.05 kohm: ~0.45 V swing a side at tt
 xrm1 vdd mq vss rsil w=1e-6 l=150e-6 b=0 m=1
 xrm2 vdd mqn vss rsil w=1e-6 l=150e-6 b=0 m=1
 * slave latch: tracks the master while inn is high (same sizes)
-xts ts ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=4 m=1
+xts ts ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
 xcks1 ss inn ts vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xcks2 hs inp ts vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xds1 sqn mq ss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1

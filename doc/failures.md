@@ -92,11 +92,13 @@ Each entry: what failed, in which run, its cause and its fix.
     bench's 100 uA mirrored 6 x into 800 ohm loads and equal data and hold pairs, the ring sat
     at its midpoint when idle at ss, -20 C (no free-running), and at tt it only free-ran at
     90 mV. At ss, -20 C, 1.08 V the tails also sit in triode (tm 85 mV: 0.35 mA, not 0.6).
-    Fix: hold pairs 1.5 x the data pairs (12u), 1.05 kohm loads, tails 8 x the diode. It then
-    free-runs at 3.8-6.4 GHz input-referred and divides at every corner and crossing, at 3.6 and
-    5.1 GHz, 300 and 700 mV, also with a 30 ns envelope ramp. A wider, lower-density tail
-    (12u diode, 72u tails) was tried first and gave less at ss with fast resistors (no
-    free-running).
+    Fix: hold pairs 1.5 x the data pairs (12u) and 1.05 kohm loads; clock pairs and tails as
+    before. It then free-runs at 5.0-5.1 GHz input-referred (tt, ss_cold, ff_hot) and divides
+    at every corner and crossing, at 3.6 and 5.1 GHz, 300 and 700 mV (`div`), also with a 30 ns
+    envelope ramp. Tails 8 x the diode gave more margin (it free-runs at ss, -20 C with fast
+    resistors, where the chosen one does not) but raised the input load from 35.4 to 38.1 fF a
+    side (tt, AC at the operating point); a wider, lower-density tail (12u diode, 72u tails)
+    did not free-run at ss with fast resistors either.
 19. **A long-channel detector lost its gain** (Mn1 0.15u/10u on an all-rhigh divider, k = 0.71;
     `por`, ss_cold and ff_hot): near its zero-TC point its V_GS at 0.3 uA moves only 0.45-0.63 V
     over tt, ss/ff and both temperatures (0.3u/0.13u: 0.32-0.54 V), but gm Rpu fell to ~2, n1
