@@ -4,12 +4,12 @@
 * divider has free-run from its operating point. Bias: the bench's own 100 uA through
 * 1 Mohm || 1 pF, as in every whole-circuit bench.
 * Runs: carrier 3.6 and 5.1 GHz, each at 300 and 700 mV differential peak. Each run measures the
-* carrier at the input pins over 80 rising crossings and the divider's slave output over 40,
+* carrier at the input pins over 40 rising crossings and the divider's slave output over 20,
 * from tsw + 50 ns (divides within 50 ns of the input's start); ratio = carrier / divider.
 * Prints div_ratio_<MHz>_<mV> for each run, div_ratio (the one farthest from 2), div_swing_mv
 * (the smallest differential peak-to-peak of the slave output over the windows) and div_errors
 * (measures that failed: each also prints an Error line, which fails the run).
-* Steps: at most 3 ps (65 points a period at 5.1 GHz).
+* Steps: at most 5 ps (39 points a period at 5.1 GHz; the ratio of a locked divider is exact).
 .include ../sim/kit_tt.spice
 .include cml_div2.spice
 .param vdd=1.2 fmhz=3600 swmv=300 tsw=5n
@@ -34,7 +34,7 @@ foreach f 3600 5100
     alterparam fmhz=$f
     alterparam swmv=$s
     reset
-    tran 3p 80n 0 3p
+    tran 5p 68n 0 5p
     let npts = npts + length(time)
     let vi = v(inp) - v(inn)
     let vq = v(xdiv.sq) - v(xdiv.sqn)
@@ -45,17 +45,17 @@ foreach f 3600 5100
     let qmax = -1
     let qmin = 1
     meas tran c1 when vi=0 rise=1 td=55n
-    meas tran c2 when vi=0 rise=81 td=55n
+    meas tran c2 when vi=0 rise=41 td=55n
     meas tran d1 when vq=0 rise=1 td=55n
-    meas tran d2 when vq=0 rise=41 td=55n
-    meas tran qmax max vq from=55n to=80n
-    meas tran qmin min vq from=55n to=80n
+    meas tran d2 when vq=0 rise=21 td=55n
+    meas tran qmax max vq from=55n to=68n
+    meas tran qmin min vq from=55n to=68n
     if (c1 < 0) | (c2 <= c1) | (d1 < 0) | (d2 <= d1)
       echo "Error: div run at $f MHz, $s mV: a crossing was not found"
       let errors = errors + 1
       let r = 0
     else
-      let r = (80/(c2 - c1))/(40/(d2 - d1))
+      let r = (40/(c2 - c1))/(20/(d2 - d1))
     end
     let swq = (qmax - qmin)*1000
     if swq < swmin
