@@ -29,7 +29,8 @@ MPa MNa, MPb MNb square its output (ok high above the threshold) and close Mh (h
 Below the threshold Mr holds e at VDD; above it Mdis empties Cd through Rd, and e falling through
 MNy's threshold releases por_n through MPy MNy, a NAND with ok and MPo MNo. Cd is tied to VDD, so e follows
 VDD on any fast ramp or dip and comes back up with it: a dip below the falling threshold resets.
-Figures: tb/por.sp (signoff bench por) at tt, ss_cold, ff_hot.""",-620,-960,0.25)
+Bench por (tb/por.sp, schematic), tt / ss_cold / ff_hot: threshold rising 0.73 / 0.82 / 0.64 V, falling 0.66 / 0.73 / 0.57 V;
+release 196 / 234 / 169 ns after the start of a 100 ns ramp; idle 1.6 / 1.1 / 2.5 uA.""",-620,-960,0.25)
 for i,(nm,y) in enumerate([("vdd",-420),("vss",-380),("por_n",-340)]):
     P.append("C {iopin.sym} -600 %d 0 0 {name=p%d lab=%s}"%(y,i+1,nm))
 res("R1a","rppd",-440,-560,"vdd","r1",S['l1a'])
@@ -41,7 +42,7 @@ T("R2: rhigh 0.5u x %s: d ~0.54 VDD rising; divider ~1 uA at 1.2 V"%S['l2'],-420
 pmos("Mh",-200,-560,"r1","okb","vdd","0.5u")
 T("Mh: 0.5u/0.13u switch across R1a (hysteresis)",-180,-600)
 nmos("Mn1",-200,-200,"n1","d","vss",S['wn1'],S['ln1'])
-T("Mn1: %s/%s, short channel: its threshold (0.38 V at tt, 0.47 ss -20 C,\\n0.28 ff 85 C; at 1 um: 0.21/0.30/0.11) sets the trip at ~0.4 uA"%(S['wn1'],S['ln1']),-180,-240)
+T("Mn1: %s/%s, short channel: V_GS at 0.3 uA 0.44 V tt, 0.54 ss -20 C, 0.32 ff 85 C\\n(DC sweep; at 1 um length the threshold spreads more): sets the trip at ~0.4 uA"%(S['wn1'],S['ln1']),-180,-240)
 res("Rpu","rhigh",-180,-380,"vdd","n1",S['lpu'],"vdd")
 T("Rpu: rhigh 0.5u x %s, ~2 MOhm: the current Mn1 must sink; linear\\nin VDD, so n1 stays high (reset) at low VDD; its TC lifts the trip when hot;\\nover an n-well at VDD (body vdd): its own capacitance lifts n1 with a fast ramp"%S['lpu'],-160,-410)
 cap("Cn",-60,-300,"vdd","n1","2.6e-6")

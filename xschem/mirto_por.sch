@@ -10,7 +10,8 @@ MPa MNa, MPb MNb square its output (ok high above the threshold) and close Mh (h
 Below the threshold Mr holds e at VDD; above it Mdis empties Cd through Rd, and e falling through
 MNy's threshold releases por_n through MPy MNy, a NAND with ok and MPo MNo. Cd is tied to VDD, so e follows
 VDD on any fast ramp or dip and comes back up with it: a dip below the falling threshold resets.
-Figures: tb/por.sp (signoff bench por) at tt, ss_cold, ff_hot.} -620 -960 0 0 0.25 0.25 {}
+Bench por (tb/por.sp, schematic), tt / ss_cold / ff_hot: threshold rising 0.73 / 0.82 / 0.64 V, falling 0.66 / 0.73 / 0.57 V;
+release 196 / 234 / 169 ns after the start of a 100 ns ramp; idle 1.6 / 1.1 / 2.5 uA.} -620 -960 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=por_n}
@@ -37,7 +38,7 @@ C {lab_pin.sym} -180 -230 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} -220 -200 0 0 {name=l12 lab=d}
 C {lab_pin.sym} -180 -170 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=vss}
-T {Mn1: 0.3u/0.13u, short channel: its threshold (0.38 V at tt, 0.47 ss -20 C,\n0.28 ff 85 C; at 1 um: 0.21/0.30/0.11) sets the trip at ~0.4 uA} -180 -240 0 0 0.2 0.2 {}
+T {Mn1: 0.3u/0.13u, short channel: V_GS at 0.3 uA 0.44 V tt, 0.54 ss -20 C, 0.32 ff 85 C\n(DC sweep; at 1 um length the threshold spreads more): sets the trip at ~0.4 uA} -180 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -180 -380 0 0 {name=Rpu w=0.5e-6 l=676e-6 model=rhigh body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 -410 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -180 -350 0 0 {name=l16 lab=n1}
