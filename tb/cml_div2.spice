@@ -10,14 +10,16 @@
 xmb ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 * master latch: tail 6 x the diode (0.6 mA; at ss, -20 C, 1.08 V it sits in triode near 85 mV
 * and gives less); clock pair 8u/0.13u and the tail as before, so that the input load holds
-* (35.9 fF a side with the wire at tt, 35.4 before; 8 x tails gave 38.1); data pair 8u/0.13u
+* (AC at the operating point, tt: 35.9 fF a side with the wire, 35.4 before; 8 x tails gave
+* 38.1); data pair 8u/0.13u
 xtm tm ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1
 xckm1 sm inp tm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xckm2 hm inn tm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xdm1 mqn sqn sm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xdm2 mq sq sm vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 * hold pair 12u/0.13u, 1.5 x the data pair: regeneration strong enough that the ring free-runs
-* (5.0-5.1 GHz input-referred at tt, ss_cold, ff_hot) and locks at once; with equal pairs it sat
+* (5.0-5.1 GHz input-referred at tt, ss_cold, ff_hot; runs of this load alone with both inputs
+* at VDD - 0.3 V) and locks at once; with equal pairs it sat
 * at its midpoint at ss, -20 C (doc/failures.md)
 xhm1 mqn mq hm vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1
 xhm2 mq mqn hm vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1
