@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Points and run times of each bench of a signoff run, for the README's CI record.
+
+Usage: scripts/ci_record.py [SPEC_FOLDER]   (default build/signoff/mirto/spec)
+Walks SPEC_FOLDER/BENCH/RUN/ (one RUN folder a corner, at-point or sample), adds the
+'No. of Data Rows' that ngspice printed in every log under it (every simulation of that run,
+trim and settling runs included), and takes each run's wall time from the first to the last
+file it wrote. Prints a Markdown table: bench, runs, points, longest run (min), CPU (min).
+Exits 1 when the folder is missing or a run folder holds no ngspice log.
+"""
+import re
+import sys
+from pathlib import Path
+
+ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+
+
+def run_figures(run):
+    logs = [p for p in run.rglob("*.log") if p.is_file()]
+    points = 0
+    found = False
+    for log in logs:
+        for m in ROWS.finditer(log.read_text(errors="replace")):
+            points += int(m.group(1))
+            found = True
+    files = [p for p in run.rglob("*") if p.is_file()]
+    times = [p.stat().st_mtime for p in files]
+    wall = (max(times) - min(times)) if times else 0.0
+    return (points if found else None), wall
+
+
+def main(argv):
+    root = Path(argv[1] if len(argv) > 1 else "build/signoff/mirto/spec")
+    if not root.is_dir():
+        print(f"ci_record: no folder {root}", file=sys.stderr)
+        return 1
+    print("| bench | runs | points | longest run (min) | CPU (min) |")
+    print("|---|---|---|---|---|")
+    total_points = total_cpu = 0.0
+    bad = []
+    for bench in sorted(p for p in root.iterdir() if p.is_dir()):
+        runs = sorted(p for p in bench.iterdir() if p.is_dir())
+        figures = [(r, *run_figures(r)) for r in runs]
+        bad += [str(r) for r, pts, _ in figures if pts is None]
+        pts = sum(p for _, p, _ in figures if p)
+        walls = [w for _, _, w in figures]
+        total_points += pts
+        total_cpu += sum(walls)
+        print(f"| {bench.name} | {len(runs)} | {pts:,} | {max(walls, default=0) / 60:.1f} | {sum(walls) / 60:.1f} |")
+    print(f"| all | | {int(total_points):,} | | {total_cpu / 60:.0f} |")
+    if bad:
+        print("ci_record: runs with no ngspice log: " + ", ".join(bad), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
