@@ -190,9 +190,11 @@ def least_envelope(t, v, t_from, t_to, period):
     crossing reads as small as it is. v is sampled on a grid of period/40 by linear
     interpolation."""
     t, v = _check(t, v)
+    dt = period / 40
+    if t[-1] < t_to <= t[-1] + dt:      # a window that ends with the run (its last time point rounded)
+        t_to = t[-1]
     if not (t[0] <= t_from < t_to <= t[-1]) or t_to - t_from < period:
         raise ValueError(f"window {t_from:g}..{t_to:g} s is not inside the trace or shorter than a period")
-    dt = period / 40
     grid = np.arange(t_from, t_to, dt)
     a = np.abs(np.interp(grid, t, v))
     span = np.lib.stride_tricks.sliding_window_view(a, 40)
