@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test signoff check main hop-halving clean
+.PHONY: all netlists venv test signoff check main hop-halving crossings clean
 all: netlists rtl venv
 
 netlists: $(NETLISTS)
@@ -49,6 +49,16 @@ main-%:
 # The hop's time-step error: the same run at half the step (4 ps), outside CI (R18).
 hop-halving: all
 	HOP_STEP=4e-12 signoff sim signoff/mirto.toml hop --corner tt | tee build/hop_halving.log
+
+# Each block's shortest bench at the specification's crossings, outside CI (doc/crossings.md).
+CROSSINGS := ss_cold_hi ff_hot_lo ss_fastrc ff_slowrc
+CROSS_BENCHES := power swing tail bswdc bswloop por div
+crossings: all
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
+	  echo "crossings: $$b at $$c"; \
+	  signoff sim tb/crossings/mirto_crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; \
+	  grep -v '^Not a sign-off' build/crossings/$$b.$$c.log; done; done
 
 clean:
 	rm -rf build
