@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test signoff check main clean
+.PHONY: all netlists venv test signoff check main push-shares clean
 all: netlists rtl venv
 
 netlists: $(NETLISTS)
@@ -42,6 +42,12 @@ main: all
 	signoff sim signoff/mirto.toml hop --corner tt
 	signoff sim signoff/mirto.toml swing --corner tt
 	signoff sim signoff/mirto.toml power --corner tt
+
+# Diagnostic, not part of CI: the pushing shares (doc/pushing.md) at one corner, e.g.
+# make push-shares CORNER=ss_cold (~45 short runs, ~15 min on one core).
+CORNER ?= tt
+push-shares: netlists venv
+	$(PY) -m mirto.push_shares $(CORNER) build/push_shares/$(CORNER)
 
 clean:
 	rm -rf build
