@@ -146,7 +146,7 @@ def loop(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     analysis = """.control
 ac dec 40 1k 10g
-let t = -v(xbias.vtg)/v(xbias.vtgr)
+let t = -v(vtg)/v(xbias.vtgr)
 let mag = db(t)
 let ph = 180/pi*cph(t)
 set wr_singlescale

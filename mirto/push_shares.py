@@ -13,7 +13,7 @@ diagnostic copies, each holding one mechanism at its 1.2 V value with an ideal s
 A share is the slope (f(1.32) - f(1.08)) / 0.24 V of the design less that of the copy. The
 copies are measurements: the ideal sources stand for a mechanism held still, not for a design.
 
-usage: python -m mirto.push_shares CORNER [FOLDER] [MECHANISM ...]   (CORNER: tt, ss_cold, ff_hot;
+usage: python -m mirto.push_shares [--cells FILE] CORNER [FOLDER] [MECHANISM ...]   (CORNER: tt, ss_cold, ff_hot;
        MECHANISM: 'none' for the design's runs alone, or some of the mechanisms above; default all)
 Prints one line a (mechanism, band, code) and the run's points; exits non-zero when a run fails.
 """
@@ -165,7 +165,12 @@ def run_once(head, cells, band, code, folder, hold_bsg, settle):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    cells_file = None
+    if "--cells" in argv:   # a cells' netlist of another build (e.g. signoff's cells.spice)
+        k = argv.index("--cells")
+        cells_file = Path(argv[k + 1])
+        del argv[k:k + 2]
     if not argv or argv[0] not in CORNERS or any(m not in MECHANISMS + ("none",) for m in argv[2:]):
         print("\n".join(__doc__.strip().splitlines()[-4:-1]), file=sys.stderr)
         return 2
@@ -181,7 +186,11 @@ def main(argv=None):
             print(f"{path}: missing (make netlists)", file=sys.stderr)
             return 1
         parts.append(path.read_text())
-    base = metered(f".include {STDCELL}\n" + "\n".join(parts))
+    try:
+        base = metered(cells_file.read_text() if cells_file else f".include {STDCELL}\n" + "\n".join(parts))
+    except (OSError, vco.RunError) as error:
+        print(f"push_shares failed: {error}", file=sys.stderr)
+        return 1
     heads = {}
     for vdd in SUPPLIES:
         path = top / f"header_{vdd}.spice"
