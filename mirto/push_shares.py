@@ -4,7 +4,8 @@ Push bench conditions (mirto_analog, codes 0 and 15, Vtune 0.6 V, both bands): o
 at 1.2 V of the design as drawn, then runs at 1.08 and 1.32 V of the design as drawn and of
 diagnostic copies, each holding one mechanism at its 1.2 V value with an ideal source:
 
-  tail       the core's tail legs MT1, MT2 replaced by dc currents (their 1.2 V means)
+  tail       the core's tail legs MT1, MT2 replaced by dc currents (their 1.2 V means; MT2
+             in the high band only, the low band's leg 2 being off)
   bank_sd    the bank switches' S/D bias (the rppd's far end, swb) from 1.2 V or 0 V sources
   bank_gate  the bank switches' gates (sw) likewise (code 15 only: at code 0 they are at 0 V)
   bsg_ct     the band switch's gate (and the leg-2 gate's NAND) at ct + its 1.2 V bsg - ct
@@ -91,7 +92,8 @@ def held(text, mechanism, band, code, ref):
     if mechanism == "tail":
         def fn(body):
             body = re.sub(r"(?im)^XMT1\s.*$", f"IMT1 vdd ct_m1 dc {ref['i_mt1']:.6e}", body)
-            body = re.sub(r"(?im)^XMT2\s.*$", f"IMT2 vdd d2_m2 dc {ref['i_mt2']:.6e}", body)
+            if band == 1:   # low band: leg 2 is off behind its switch; a held current there has no path
+                body = re.sub(r"(?im)^XMT2\s.*$", f"IMT2 vdd d2_m2 dc {ref['i_mt2']:.6e}", body)
             return body
         return edit(text, "mirto_core", fn)
     if mechanism in ("bank_sd", "bank_gate"):

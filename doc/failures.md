@@ -58,3 +58,36 @@ Each entry: what failed, in which run, its cause and its fix.
     band switch only conducts near ct + 0.9 V. Open; next: take the NAND's bsg input against ct.
 12. **The divider load does not divide at ss, -20 °C** (`osc`, ss_cold: ratio 1.000 in both bands).
     Not yet analysed; the bench load's latch gain at the slow corner is the first suspect.
+
+## Tail bias and output buffer (mirto_bias, mirto_buf, tail legs MT1/MT2)
+
+1. **Reference switch moved the replica loop's reference.** First replica-regulated bias (block DC
+   deck: bias block, MT1 + MT2 into a centre tap held at 0.45 V, tt): the tail moved 3.4% over
+   1.08-1.32 V. The reference mirror's 10u/0.13u series switch (gate at VDD) dropped 85 mV at
+   1.08 V and less at 1.32 V, moving the reference's V_DS by 67 mV (1.5%). Fix: the switch moved to
+   the mirror's gate; the reference's V_DS is then V(rb) alone: 0.10-0.35% at tt (code-free DC).
+2. **OTA offset drift.** Same deck, two replica units (k = 2): the OTA's input offset moved 1 mV
+   over the supply range and the tail 0.9%; every mV of offset is ~1% of the replica diode's
+   current at k = 2. Fix: k = 4 (the error divided by k - 1 = 3) and the OTA's PMOS load at the
+   tail unit's L and density (balanced output where vtg must be): 0.1-0.9% at tt, ss_cold and
+   ff_hot with Vct 0.45-0.57 V.
+3. **Start-up overshoot and dead time.** tail bench start-up (tt, schematic): with every mirror
+   gate switched and a 300 uA OTA, nothing moved for 18 ns after tail_on (the gates shared their
+   charge with ibias) and the tail current overshot 23%: node rb sits at ground until the replica
+   outgrows the reference, then recharges its 0.4 pF (OTA input gates) while vtg still slews.
+   Fix: OTA tail drain-switched with its gate on ibias, 150 uA, 20u/0.5u inputs: settled in 67 ns,
+   3.6% overshoot.
+4. **Drain switch on the reference at ss_cold.** Trying a 40u/0.13u drain switch on the reference
+   instead (block DC deck, ss_cold): 2.7-3.3% move; V(rb) = 0.64 V there left the switch 0.44 V of
+   V_GS at 1.08 V. Fix: the reference's gate switched (entry 1), the OTA's drain switched.
+5. **Buffer gate bias still followed VDD.** First VDD-free vbb (a 2u/2u PMOS mirror into a 1u
+   replica diode and 12.5 kohm, block DC deck, tt): vbb = 0.90-1.02 V, the mirror in triode at
+   1.08 V. Fix: 20u/2u mirror, diode at the bottom (no body effect), 12 kohm: vbb 0.704-0.718 V
+   over 1.08-1.32 V (tt, DC), against 0.58 VDD (139 mV) before.
+6. **High-band tail current moves 2.0%** (`tail`, tt, schematic: low band 0.11%, high band 2.04%).
+   MT1 holds (+0.35%), MT2 moves +2.6%: the leg-2 series switch MSW (300u/0.13u, gate at 0 V)
+   has only V(d2) = 0.73 V (tt) of V_SG, drops 0.2 V at 5 mA (0.27 V at ss_cold) and leaves MT2
+   0.29-0.36 V of V_DS at 1.08 V, where its current still follows V_DS. With MSW replaced by a
+   short in a diagnostic copy the high band moves 0.55% (tt). Tried within the tail: twice the
+   tail and replica width at the same currents (block DC deck with MSW): 0.8% but 22% less
+   current, MSW then limiting it. Open: MSW (not this block) needs more V_SG or width.
