@@ -14,7 +14,7 @@ diagnostic copies, each holding one mechanism at its 1.2 V value with an ideal s
 A share is the slope (f(1.32) - f(1.08)) / 0.24 V of the design less that of the copy. The
 copies are measurements: the ideal sources stand for a mechanism held still, not for a design.
 
-usage: python -m mirto.push_shares [--cells FILE] CORNER [FOLDER] [MECHANISM ...]   (CORNER: tt, ss_cold, ff_hot;
+usage: python -m mirto.push_shares [--cells FILE] [--band 0|1] CORNER [FOLDER] [MECHANISM ...]   (CORNER: tt, ss_cold, ff_hot;
        MECHANISM: 'none' for the design's runs alone, or some of the mechanisms above; default all)
 Prints one line a (mechanism, band, code) and the run's points; exits non-zero when a run fails.
 """
@@ -168,7 +168,11 @@ def run_once(head, cells, band, code, folder, hold_bsg, settle):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    cells_file = None
+    cells_file, bands = None, (0, 1)
+    if "--band" in argv:    # one band only
+        k = argv.index("--band")
+        bands = (int(argv[k + 1]),)
+        del argv[k:k + 2]
     if "--cells" in argv:   # a cells' netlist of another build (e.g. signoff's cells.spice)
         k = argv.index("--cells")
         cells_file = Path(argv[k + 1])
@@ -199,9 +203,9 @@ def main(argv=None):
         path.write_text(re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", header(corner)))
         heads[vdd] = str(path)
     (top / "cells.spice").write_text(base)
-    points = 0
+    points, failed = 0, 0
     try:
-        for band in (0, 1):
+        for band in bands:
             for code in (0, 15):
                 tag = f"b{band}_c{code}"
                 f, ref, amp, vct, itail = {}, None, {}, {}, {}
@@ -224,20 +228,28 @@ def main(argv=None):
                     if (mech == "bank_gate" and code == 0) or (mech == "bsg_ct" and band == 0):
                         continue
                     fh = {1.2: f[1.2]}
-                    for vdd in (1.08, 1.32):
-                        cells = top / f"cells_{tag}_{mech}.spice"
-                        cells.write_text(held(base, mech, band, code, ref))
-                        r, extra = run(heads[vdd], str(cells), band, code, top / f"{tag}_{mech}_{vdd}", hold_bsg=mech == "bsg_ct")
-                        points += r.points
-                        fh[vdd] = r.f_hz
-                        print(f"{tag} {mech} held vdd={vdd}: f={r.f_hz / 1e6:.2f} MHz tank={r.tank_v * 1e3:.1f} mV "
-                              f"vct={r.vct_v * 1e3:.1f} mV itail={(extra['i_mt1'] + extra['i_mt2']) * 1e3:.4f} mA", flush=True)
+                    try:
+                        for vdd in (1.08, 1.32):
+                            cells = top / f"cells_{tag}_{mech}.spice"
+                            cells.write_text(held(base, mech, band, code, ref))
+                            r, extra = run(heads[vdd], str(cells), band, code, top / f"{tag}_{mech}_{vdd}", hold_bsg=mech == "bsg_ct")
+                            points += r.points
+                            fh[vdd] = r.f_hz
+                            print(f"{tag} {mech} held vdd={vdd}: f={r.f_hz / 1e6:.2f} MHz tank={r.tank_v * 1e3:.1f} mV "
+                                  f"vct={r.vct_v * 1e3:.1f} mV itail={(extra['i_mt1'] + extra['i_mt2']) * 1e3:.4f} mA", flush=True)
+                    except vco.RunError as error:   # one share lost; the others still measured
+                        print(f"{tag} {mech}: failed: {error}", flush=True)
+                        failed += 1
+                        continue
                     hs = (fh[1.32] - fh[1.08]) / 0.24
                     print(f"{tag} {mech}: held {hs / 1e6:+.2f} MHz/V, share {(slope - hs) / 1e6:+.2f} MHz/V", flush=True)
     except vco.RunError as error:
         print(f"push_shares failed: {error}", file=sys.stderr)
         return 1
     print(f"points = {points}")
+    if failed:
+        print(f"push_shares: {failed} share(s) failed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -28,14 +28,14 @@ C {iopin.sym} -400 30 0 0 {name=p16 lab=swb2}
 C {iopin.sym} -400 60 0 0 {name=p17 lab=swb1}
 C {iopin.sym} -400 90 0 0 {name=p18 lab=swb0}
 C {iopin.sym} -400 120 0 0 {name=p19 lab=bsg}
-T {MT1: tail leg 1, 280u/0.5u: 56 x the bias block's regulated 5u/0.5u replica unit at 52 uA = 2.9 mA (low band);
-vtg is replica-regulated, so the leg copies the unit at its own V_DS whatever VDD is; Vdsat ~0.2 V} 40 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=0.5u w=280u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MT1: tail leg 1, 250u/0.5u: 50 x the bias block's regulated 5u/0.5u replica unit at 53 uA = 2.6 mA (low band;
+280u gave 1.663 V on an off bank switch at ff_hot, 1.32 V); vtg is replica-regulated, so the leg copies the unit at its own V_DS} 40 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=0.5u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vtg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {MT2: tail leg 2, 500u/0.5u (100 replica units = 5.2 mA more in the high band, total 8.1 mA); its gate stays on vtg,
+T {MT2: tail leg 2, 500u/0.5u (100 replica units = 5.3 mA more in the high band, total 7.9 mA); its gate stays on vtg,
 so switching the leg moves no charge on the tail filter} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MT2 l=0.5u w=500u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
