@@ -1,4 +1,5 @@
-"""Bench `tail` (command bench of signoff/mirto.toml): the replica-regulated tail.
+"""Benches `tail`, `tailloop` and `tailmm` (command benches of signoff/mirto.toml): the
+replica-regulated tail.
 
   move   short oscillating runs of mirto_analog (code 8, Vtune 0.6 V) at VDD 1.08, 1.2, 1.32 V,
          with mirto_core on a supply source of its own, so that its current is the tail's
@@ -12,7 +13,8 @@
          current from its own supply; start_settle_ns from the edge until it stays within 1% of
          its final value (mean of the last 50 ns), start_overshoot_pct, start_final_ma
 
-usage: python -m mirto.bench_tail [move|all] [high]    (default all; 'high': the high band only)
+usage: python -m mirto.bench_tail move|loop [high]    ('move' prints the move figures, 'loop' the loop
+       and start figures; 'high': the move of the high band only)
 Exits non-zero when a run fails or a figure can't be found.
 """
 import os
@@ -43,13 +45,26 @@ def analog_copy(folder):
     return path
 
 
+SETTLES = (10e-9, 30e-9, 60e-9)   # a run whose envelope or frequency still moves is run longer
+
+
 def move_run(header, netlist, analog, band, folder):
-    """One short run with the core on its own supply; returns (vco.Run, mean core current)."""
+    """One short run with the core on its own supply, settled 10 ns, else 30 or 60 ns when the
+    envelope or frequency still moved; returns (vco.Run, mean core current)."""
+    for settle in SETTLES:
+        try:
+            return move_run_once(header, netlist, analog, band, folder, settle)
+        except vco.RunError as error:
+            if "still moves" not in str(error) or settle == SETTLES[-1]:
+                raise
+
+
+def move_run_once(header, netlist, analog, band, folder, settle):
     state, vct = None, 0.53
     for attempt in range(2 if band == 1 else 1):
         if band == 1:
             state = vco.bsw_state(header, netlist, vct, Path(folder) / f"bsw{attempt}")
-        text = vco.deck(header, netlist, band, CODE, VTUNE, state=state)
+        text = vco.deck(header, netlist, band, CODE, VTUNE, settle=settle, state=state)
         swaps = [(f".include {ROOT}/spice/mirto_analog.spice", f".include {analog}"),
                  ("\nxdut vdd 0 ", "\nxdut vddc vdd 0 "), (" mirto_analog\n", " mirto_analog_vc\n"),
                  ("\nvdd vdd 0 dc {vdd}\n", "\nvdd vdd 0 dc {vdd}\n* the core's own supply: its current is the tail's\nvddc vddc 0 dc {vdd}\n"),
@@ -60,14 +75,14 @@ def move_run(header, netlist, analog, band, folder):
             text = text.replace(old, new)
         data = vco.simulate(text, folder)
         try:
-            run = vco.measure(data, band, settled=state["bsg"] - state["ct"] if state else None)
+            run = vco.measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None)
             break
         except vco.DriveError as error:
             if attempt == 1 or band == 0:
                 raise
             vct = error.vct_v
     t = data["time"]
-    w = t >= 10e-9
+    w = t >= settle
     itail = float(-np.trapezoid(data["i(vddc)"][w], t[w]) / (t[-1] - t[w][0]))
     if not itail > 0:
         raise vco.RunError(f"{folder}: no tail current ({itail:.3g} A)")
@@ -247,18 +262,18 @@ def run_ngspice(folder, deck):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    what = argv[0] if argv else "all"
+    what = argv[0] if argv else ""
     bands = (1,) if "high" in argv[1:] else (0, 1)
-    if what not in ("move", "all") or any(a != "high" for a in argv[1:]):
+    if what not in ("move", "loop") or any(a != "high" for a in argv[1:]):
         print(__doc__.strip().splitlines()[-2], file=sys.stderr)
         return 2
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
-        points = move(header, netlist, folder, bands)
-        if what == "all":
-            points += loop(header, netlist, folder / "loop")
-            points += start(header, netlist, folder / "start")
+        if what == "move":
+            points = move(header, netlist, folder, bands)
+        else:
+            points = loop(header, netlist, folder / "loop") + start(header, netlist, folder / "start")
         print(f"points = {points}")
     except (vco.RunError, ValueError, KeyError) as error:
         print(f"tail failed: {error}", file=sys.stderr)
