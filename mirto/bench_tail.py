@@ -159,7 +159,8 @@ con outn 0 40f
 
 def loop(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    analysis = """.control
+    analysis = f""".control
+{vco.varactor_update("")}
 ac dec 40 1k 10g
 let t = -v(vtg)/v(xbias.vtgr)
 let mag = db(t)
@@ -208,6 +209,7 @@ def start(header, netlist, folder):
     analysis = f""".tran 50p 420n 0 100p
 .control
 save time i(vddc) v(vtg) v(tail_on)
+{vco.varactor_update("")}
 run
 set wr_singlescale
 set wr_vecnames
