@@ -61,3 +61,27 @@ bsg - ct rose 1177.2 / 1180.7 / 1191.1 mV (high, code 0): +13.9 mV.
   high band (its input capacitance follows its bias), against a 2 MHz/V budget.
 - The bank junctions at VDD give +15 (low) and +22 MHz/V (high) at code 0, at tt and ss_cold
   alike: more than the plan's 11-13 MHz/V, and at code 15 nothing (every switch on, its S/D at 0).
+
+## With the replica-regulated tail and the buffer's VDD-free gate bias (tt)
+
+Same script on the present schematics (MT1 250u, bias of `xschem/mirto_bias.sch`, buffer of
+`xschem/mirto_buf.sch`), tt; shares of the tail, band-switch drive and buffer only.
+
+| band, code | design | tail | bsg_ct | buf |
+|---|---|---|---|---|
+| low, 0 | +14.7 (2.651/2.654 mA; 843/843 mV) | -1.1 | - | -1.0 |
+| low, 15 | -3.1 (2.655/2.656 mA; 775/778 mV) | +0.4 | - | -1.0 |
+| high, 0 | +79.6 (7.63/7.79 mA; 729/751 mV) | +16.0 | +38.6 | -2.1 |
+| high, 15 | +74.9 (7.61/7.79 mA; 614/640 mV) | +24.4 | +46.7 | -2.0 |
+
+278 k points, ~16 min on one core.
+
+- Low band: the tail current holds to 0.05-0.09% and the amplitude to 0.3 mV; what is left is
+  the bank junctions (+15 MHz/V at code 0, as before) and -1 MHz/V of buffer.
+- The buffer's gate bias vbb now moves 699-716 mV over the range (16 mV, against 140 mV at
+  0.58 VDD): its share is -1.0 (low) and -2.0 to -2.1 MHz/V (high): at the 2 MHz/V budget in the high band.
+- High band: the tail still moves 2.1-2.3% (+16 to +24 MHz/V), all of it in leg 2: the leg-2
+  switch MSW (gate at 0 V, source ~0.73 V) drops ~0.2 V and leaves MT2 0.29-0.36 V of V_DS at
+  1.08 V (with MSW shorted in a copy, the high band's tail moves 0.55%, `tail` bench move, tt).
+  The band-switch drive's share is +39 (code 0) and +47 MHz/V (code 15): bsg - ct still rises
+  21.9 and 23.5 mV over the range. The bank junctions' +22 MHz/V (code 0) come on top.
