@@ -91,3 +91,18 @@ Each entry: what failed, in which run, its cause and its fix.
    short in a diagnostic copy the high band moves 0.55% (tt). Tried within the tail: twice the
    tail and replica width at the same currents (block DC deck with MSW): 0.8% but 22% less
    current, MSW then limiting it. Open: MSW (not this block) needs more V_SG or width.
+7. **Off bank switch at 1.663 V** (`swing`, ff_hot 85 C, 1.32 V, schematic, MT1 280u = 2.9 mA
+   regulated): over the 1.65 V rating; the regulated tail holds its current at every corner and
+   supply, where the old mirror's fell with the corner. Fix: MT1 250u
+   (2.6 mA low band): 1.642 V (same run settled 30 ns, low band code 0, Vtune 1.05 V; 516 mV
+   at the divider).
+8. **Buffer's share 2.0-2.1 MHz/V in the high band** (push shares, tt: -2.06 at code 0, -2.03
+   at code 15; low band -1.0), against 2 MHz/V: vbb still moves 16 mV over 1.08-1.32 V. Tried
+   MBR 4u/4u and a 40u/4u mirror (buffer DC deck, tt): 13 mV, with vbb 45 mV higher; not
+   taken. Open, at the budget.
+9. **Short runs' envelope creeps past the 0.2% guard** (`swing`, ff_hot 85 C and ss_cold 85 C,
+   low band code 15, Vtune 0.15 V: 0.7917 then 0.7900 V). The bank switches' S/D nodes, kicked
+   by the run's .ic, recover through their 20.8 kohm rppd for ~20 ns (node a3: -64 to -10 mV);
+   the same run of the previous design crept 0.14% (less amplitude). A faster buffer bias (6 kohm)
+   changed nothing; the tail loop's UGF 23 MHz settles in ~7 ns. Open: the short runs' 10 ns
+   settle (mirto/vco.py) is short for the bank nodes.
