@@ -85,3 +85,22 @@ Same script on the present schematics (MT1 250u, bias of `xschem/mirto_bias.sch`
   1.08 V (with MSW shorted in a copy, the high band's tail moves 0.55%, `tail` bench move, tt).
   The band-switch drive's share is +39 (code 0) and +47 MHz/V (code 15): bsg - ct still rises
   21.9 and 23.5 mV over the range. The bank junctions' +22 MHz/V (code 0) come on top.
+
+## The push bench on the present schematics
+
+Row figures (the worse 0.12 V step, codes 0 and 15), MHz/V; `signoff sim ... push` unless
+marked (s): the same runs by `mirto/push_shares.py ... none`, which reruns an unsettled run with
+a 30 ns settle (the bench stops at it). The two read the same run within ~2 MHz/V
+(ss_cold, low code 0: 17.5 by the bench, 20.1 (s)).
+
+| corner | low, code 0 | low, code 15 | high, code 0 | high, code 15 |
+|---|---|---|---|---|
+| tt | 15.1 | 3.8 | 89.2 | 89.8 |
+| ss_cold | 17.5 | 3.0 | 161.7 (s) | unsettled (b) |
+| ff_hot | 11.4 | 7.2 (s) | 73.1 (s) | 114.5 (s) |
+
+(b) bsg - ct still moving after 30 ns. At ss_cold, high band, code 0, bsg - ct read 1177.1 /
+1169.1 / 1191.0 mV at 1.08 / 1.2 / 1.32 V: the drive, not the tail (7.56 / 7.75 / 7.81 mA), makes
+the 162 MHz/V step. The low band meets 25 MHz/V at every corner; the high band waits for the
+band-switch drive (its share +31 to +47 MHz/V and unsettled runs), leg 2's switch MSW (+16 to
++24 MHz/V through MT2) and the bank junctions (+22 MHz/V at code 0).
