@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test signoff check main hop-halving crossings clean
+.PHONY: all netlists venv test signoff check main hop-halving crossings push-shares clean
 all: netlists rtl venv
 
 netlists: $(NETLISTS)
@@ -59,6 +59,12 @@ crossings: all
 	  echo "crossings: $$b at $$c"; \
 	  signoff sim tb/crossings/mirto_crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; \
 	  grep -v '^Not a sign-off' build/crossings/$$b.$$c.log; done; done
+
+# Diagnostic, not part of CI: the pushing shares (doc/pushing.md) at one corner, e.g.
+# make push-shares CORNER=ss_cold (~45 short runs, ~15 min on one core).
+CORNER ?= tt
+push-shares: netlists venv
+	$(PY) -m mirto.push_shares $(CORNER) build/push_shares/$(CORNER)
 
 clean:
 	rm -rf build
