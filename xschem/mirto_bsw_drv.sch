@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {mirto_bsw_drv: band-switch gate driver. Ring clock -> cross-coupled doubler -> RC filter -> bi -> RG -> bsg.
-A shunt regulator (error amplifier M1-M4, hv PMOS follower MSH) holds x = bi - 5 uA * RREF at ct, so bsg - ct = 1.2 V.
-bsw_on = 0: ring stopped, pump input open, amplifier tail cut, bsg and bi pulled to vss.
-Sizes below are for the first cut; figures in the comments are from tb/blocks/bsw_drv.sp and bsw_drv_loop.sp.} -600 -1560 0 0 0.3 0.3 {}
+A shunt regulator (two-stage error amplifier M1-M4, MQ/RL2; hv PMOS follower MSH) holds x = bi - 4.3 uA * RREF at ct,
+so bsg - ct = 1.2 V. bsw_on = 0: ring stopped, pump input open, amplifier cut, bsg and bi pulled to vss.
+Figures in the comments are from tb/blocks/bsw_drv.sp and tb/bsw_loop.sp (schematic).} -600 -1560 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -1400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -1360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -1320 0 0 {name=p3 lab=bsw_on}
@@ -221,23 +221,24 @@ plate on the driver: output resistance
 ~1/(2 f C) = 7.3 kOhm at 141 MHz; vp
 holds 1.96 V at 7.8 uA at ss, -20 C,
 1.08 V (bi needs 1.83 V there)} 1240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=lCR_t lab=vp}
 C {lab_pin.sym} 1900 30 0 1 {name=lCR_b lab=vss}
 C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RF1 w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=lRF1_p lab=vp}
 C {lab_pin.sym} 2100 30 0 1 {name=lRF1_m lab=vm}
-C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CM model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CM model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -30 0 1 {name=lCM_t lab=vm}
 C {lab_pin.sym} 2300 30 0 1 {name=lCM_b lab=vss}
 C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RF2 w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -30 0 1 {name=lRF2_p lab=vm}
 C {lab_pin.sym} 2500 30 0 1 {name=lRF2_m lab=bi}
-T {Ripple filter: CR, CM 0.49 pF and RF1, RF2 7.8 kOhm
-(two sections, corner 42 MHz) against the pump's
-ripple at 140/280 MHz. The drop across RF1 + RF2
-(0.12 V at 7.8 uA) fits in the pump's margin at
-ss, -20 C, 1.08 V.} 1840 60 0 0 0.2 0.2 {}
+T {Ripple filter: CR, CM 0.22 pF and RF1, RF2 7.8 kOhm
+(two sections, corner 93 MHz) against the pump's
+ripple at 140/280 MHz; RG and the switch gate add
+a third. Smaller than 0.49 pF so bi ramps faster at
+1.08 V; ripple stays <= 1 mV. The drop across
+RF1 + RF2 fits in the pump's margin at ss, -20 C, 1.08 V.} 1840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RG w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 1 {name=lRG_p lab=bi}
 C {lab_pin.sym} 2800 30 0 1 {name=lRG_m lab=bsg}
@@ -261,32 +262,57 @@ so bsg keeps little capacitance to vss); MPD2
 hv: drains reach 2 V.} 3140 60 0 0 0.2 0.2 {}
 
 T {Reference, error amplifier, shunt} -60 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=lM3_s lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=lM3_g lab=d1}
 C {lab_pin.sym} 420 830 0 1 {name=lM3_d lab=d1}
 C {lab_pin.sym} 420 800 0 1 {name=lM3_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=lM4_s lab=vdd}
 C {lab_pin.sym} 680 800 0 0 {name=lM4_g lab=d1}
-C {lab_pin.sym} 720 830 0 1 {name=lM4_d lab=g}
+C {lab_pin.sym} 720 830 0 1 {name=lM4_d lab=o1}
 C {lab_pin.sym} 720 800 0 1 {name=lM4_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 1 {name=lMPU_s lab=vdd}
-C {lab_pin.sym} 980 800 0 0 {name=lMPU_g lab=bsw_on}
-C {lab_pin.sym} 1020 830 0 1 {name=lMPU_d lab=g}
-C {lab_pin.sym} 1020 800 0 1 {name=lMPU_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MOU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 1 {name=lMOU_s lab=vdd}
+C {lab_pin.sym} 980 800 0 0 {name=lMOU_g lab=bsw_on}
+C {lab_pin.sym} 1020 830 0 1 {name=lMOU_d lab=o1}
+C {lab_pin.sym} 1020 800 0 1 {name=lMOU_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MCL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1020 0 1 {name=lMCL_d lab=vdd}
+C {lab_pin.sym} 980 1050 0 0 {name=lMCL_g lab=d1}
+C {lab_pin.sym} 1020 1080 0 1 {name=lMCL_s lab=o1}
+C {lab_pin.sym} 1020 1050 0 1 {name=lMCL_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 800 0 0 {name=MQ l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1570 770 0 1 {name=lMQ_s lab=vdd}
+C {lab_pin.sym} 1530 800 0 0 {name=lMQ_g lab=o1}
+C {lab_pin.sym} 1570 830 0 1 {name=lMQ_d lab=g}
+C {lab_pin.sym} 1570 800 0 1 {name=lMQ_b lab=vdd}
+C {sg13g2_pr/rppd.sym} 1550 1050 0 0 {name=RL2 w=0.5u l=236u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1550 1020 0 1 {name=lRL2_p lab=g}
+C {lab_pin.sym} 1550 1080 0 1 {name=lRL2_m lab=gs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1300 0 0 {name=MSL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 1270 0 1 {name=lMSL_d lab=gs}
+C {lab_pin.sym} 1530 1300 0 0 {name=lMSL_g lab=bsw_on}
+C {lab_pin.sym} 1570 1330 0 1 {name=lMSL_s lab=vss}
+C {lab_pin.sym} 1570 1300 0 1 {name=lMSL_b lab=vss}
+T {Second stage MQ 16u/2u into RL2 120 kOhm (rppd): MQ at M3's density, so o1 sits at d1
+(no systematic offset whatever VDD is) while g = Iq RL2 sits where MSH needs it,
+0.44-0.75 V at tt. Its gain (~17, log-compressed) lifts the loop's DC gain from 13 to
+134-200: the first cut's bsg - ct rose 21 mV from 1.08 to 1.32 V because a one-stage
+amplifier had to move g by 0.27 V against VDD. MSL cuts RL2 when off.
+MCL 1u/0.5u holds o1 >= d1 - Vth, so MQ is not driven hard while bi ramps and g comes
+back down quickly when bi arrives. MOU holds o1 at VDD when off (MQ off).} 1490 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1050 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 1 {name=lM1_d lab=d1}
-C {lab_pin.sym} 380 1050 0 0 {name=lM1_g lab=ct}
+C {lab_pin.sym} 380 1050 0 0 {name=lM1_g lab=x}
 C {lab_pin.sym} 420 1080 0 1 {name=lM1_s lab=tn}
 C {lab_pin.sym} 420 1050 0 1 {name=lM1_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1050 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1020 0 1 {name=lM2_d lab=g}
-C {lab_pin.sym} 680 1050 0 0 {name=lM2_g lab=x}
+C {lab_pin.sym} 720 1020 0 1 {name=lM2_d lab=o1}
+C {lab_pin.sym} 680 1050 0 0 {name=lM2_g lab=ctf}
 C {lab_pin.sym} 720 1080 0 1 {name=lM2_s lab=tn}
 C {lab_pin.sym} 720 1050 0 1 {name=lM2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 1300 0 0 {name=MST l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 1300 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 1270 0 1 {name=lMST_d lab=tn}
 C {lab_pin.sym} 530 1300 0 0 {name=lMST_g lab=vref_bsw}
 C {lab_pin.sym} 570 1330 0 1 {name=lMST_s lab=ts}
@@ -296,23 +322,20 @@ C {lab_pin.sym} 570 1520 0 1 {name=lMSS_d lab=ts}
 C {lab_pin.sym} 530 1550 0 0 {name=lMSS_g lab=bsw_on}
 C {lab_pin.sym} 570 1580 0 1 {name=lMSS_s lab=vss}
 C {lab_pin.sym} 570 1550 0 1 {name=lMSS_b lab=vss}
-T {Error amplifier, x against ct (x up -> g down -> more shunt current).
-MST 1u/2u: 5 uA tail from vref_bsw; MSS cuts it when off.
-M1, M2 2u/2u: weak inversion at 2.5 uA, ct = 0.45-0.75 V leaves
->= 0.1 V across MST. M3, M4 8u/2u: Vdsat ~ 0.1 V, so g reaches
-VDD - 0.15 V at 1.08 V. DC loop gain 20-26 (lv devices, L = 2u).
-MPU 0.3u: holds g at VDD when off (shunt off at start-up).} -60 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1050 0 0 {name=RZ w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {First stage, x against ctf (x up -> o1 up -> g down -> more shunt current).
+MST 2u/2u: 10 uA tail from vref_bsw (10u/2u at 50 uA); MSS cuts it when off.
+M1, M2 2u/2u: weak inversion at 5 uA, ct = 0.38-0.75 V leaves
+>= 0.1 V across MST. M3, M4 8u/1u: L = 1u keeps the mirror pole
+(gate area at d1) above 50 MHz, which the loop's phase margin needs.} -60 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1050 0 0 {name=RZ w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1020 0 1 {name=lRZ_p lab=g}
 C {lab_pin.sym} 1300 1080 0 1 {name=lRZ_m lab=gz}
-C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CC model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1270 0 1 {name=lCC_t lab=gz}
-C {lab_pin.sym} 1300 1330 0 1 {name=lCC_b lab=vss}
-T {CC 0.11 pF with RZ 312 kOhm: dominant pole at g, zero
-at 4.7 MHz against the follower pole gm(MSH)/C(bsg) at
-low shunt current. Loop (bsw_drv_loop.sp): phase margin
-64-96 deg, crossover 3.6-23 MHz, for 7-35 uA from the
-pump at the five supply/corner points.} 1240 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 1330 0 1 {name=lCC_b lab=o1}
+T {CC 0.34 pF Miller across MQ (o1 to g) with RZ 51 kOhm:
+zero near 9 MHz against the follower pole gm(MSH)/C(bi, bsg)
+at low shunt current. Loop: see tb/bsw_loop.sp.} 1240 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 800 0 0 {name=MSH l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=lMSH_s lab=bi}
 C {lab_pin.sym} 1780 800 0 0 {name=lMSH_g lab=g}
@@ -324,10 +347,10 @@ g = bi - Vsg within the amplifier's 0.4-0.95 V
 (0.88 V at ss, -20 C, 1.08 V; 0.52 V at ff, 85 C,
 1.32 V). It sinks what the pump gives beyond RREF's
 5 uA: 3-26 uA; it runs out near 40 uA.} 1740 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 1050 0 0 {name=RREF w=0.5u l=546u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 1050 0 0 {name=RREF w=0.5u l=546u model=rppd body=bi spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 1020 0 1 {name=lRREF_p lab=bi}
 C {lab_pin.sym} 2300 1080 0 1 {name=lRREF_m lab=x}
-C {sg13g2_pr/cap_cmim.sym} 2600 1050 0 0 {name=CBP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 1050 0 0 {name=CBP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1020 0 1 {name=lCBP_t lab=x}
 C {lab_pin.sym} 2600 1080 0 1 {name=lCBP_b lab=bi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MSR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -343,8 +366,20 @@ the mirrored current -5% (ss, -20 C) to +4% (ff, 85 C), width
 1u against the reference's 2u. Product: +3.5% at ss, -20 C with
 res_wcs, -5% at ff, 85 C with res_bcs; with rppd and MOS
 corners crossed the spread reaches +-14%.
-CBP 0.15 pF across RREF: x follows bi above ~4 MHz, which
-removes the pole of RREF with ~50 fF at x (13 MHz).} 2240 1420 0 0 0.2 0.2 {}
+RREF drawn over an n-well tied to bi (body = bi): its ~30 fF to the body then moves with bi,
+and with CBP 0.05 pF x follows bi at 0.96 above ~10 MHz (0.8 with the body on vss), without a large
+CBP that would have to charge to 1.2 V through RREF at each start-up.} 2240 1420 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 2900 1050 0 0 {name=RCT w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 1020 0 1 {name=lRCT_p lab=ct}
+C {lab_pin.sym} 2900 1080 0 1 {name=lRCT_m lab=ctf}
+C {sg13g2_pr/cap_cmim.sym} 3100 1050 0 0 {name=CCT model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 1020 0 1 {name=lCCT_t lab=ctf}
+C {lab_pin.sym} 3100 1080 0 1 {name=lCCT_b lab=vss}
+T {RCT 49 kOhm, CCT 0.1 pF: 5 ns low-pass on the ct sense. ct carries
+the tank's 2f common-mode ripple (~50 mV at 9.8 GHz); on M2's gate in
+weak inversion it would rectify into a VDD- and amplitude-dependent
+offset. The gate draws no DC current, so ctf = ct at DC.} 2840 1120 0 0 0.2 0.2 {}
 
 T {Estimated wire loads (routes of ~20-50 um)} -60 1900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2050 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
@@ -386,6 +421,9 @@ C {lab_pin.sym} 2200 2080 0 1 {name=lCWX_m lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2400 2050 0 0 {name=CWG model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2400 2020 0 1 {name=lCWG_p lab=g}
 C {lab_pin.sym} 2400 2080 0 1 {name=lCWG_m lab=vss}
-T {2 fF on each ring node and on x, g; 5 fF on the clock,
+C {sg13g2_pr/cap_cpara.sym} 2600 2050 0 0 {name=CWO model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 2020 0 1 {name=lCWO_p lab=o1}
+C {lab_pin.sym} 2600 2080 0 1 {name=lCWO_m lab=vss}
+T {2 fF on each ring node and on x, g, o1; 5 fF on the clock,
 flying-cap and filter nodes. The route from bsg to the
 switch gate is the next level's (10 fF in the bench).} -60 2120 0 0 0.2 0.2 {}
