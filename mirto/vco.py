@@ -236,7 +236,7 @@ ron ons on 1k
 xbias vdd 0 ibias on vtg vbn vref_bsw mirto_bias
 * the centre tap, held where the oscillating core puts it
 vct ct 0 dc {vct:.4f}
-xbsw vdd 0 on ct vref_bsw bsg mirto_bsw_drv
+xbsw vdd 0 on ct vref_bsw bsg rdy mirto_bsw_drv
 * the band switch (mirto_core's MBS) as the load, its taps at the centre tap
 xmbs ct bsg ct 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
 .tran 20p 600n 0 50p

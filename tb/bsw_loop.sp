@@ -1,33 +1,37 @@
-* bsw_drv_loop: stability of the shunt regulator in mirto_bsw_drv (bsg - ct loop)
+* bsw_loop: stability of the shunt regulator in mirto_bsw_drv (bsg - ct loop)
 *
-* 1. AC loop gain. The loop is broken at the gate of M2 (the amplifier input on x): x drives
-*    M2's gate through 1 kH, and the test signal enters M2's gate through 1 F, so the operating
-*    point is the closed loop's and the AC loop is open. Loop gain T = -v(x)/v(x at M2's gate);
-*    phase margin = 180 deg + phase(T) where |T| = 1.
-*    A switching pump has no operating point, so this part holds a copy of the block's
-*    regulator (devices and sizes as in xschem/mirto_bsw_drv.sch: CR, RF1, CM, RF2, RG, MPD,
-*    MPD2, MSH, RREF, CBP, MSR, MST, MSS, M1-M4, MPU, RZ, CC and the wire loads on vp, bi, x, g),
-*    with the pump replaced by its DC equivalent: a current source of the pump's mean output
-*    current into vp. That drops the pump's output conductance, which would add damping at bi.
-*    The mean pump current is 8-31 uA over the points run in bsw_drv.sp (ipump_ua there); it
-*    is swept 7, 10, 15, 20, 27 and 35 uA, and the worst phase margin is printed with its
-*    crossover. A change to the regulator in the schematic must be repeated here.
-* 2. Load step, on the block's own netlist: bsw_on rises at 20 ns, ct is a clean 0.6 V through
+* 1. Load step, on the block's own netlist: bsw_on rises at 20 ns, ct is a clean 0.6 V through
 *    50 ohm (no 9.8 GHz ripple, which would hide the ringing), and 20 uA is pushed into bsg at
 *    350 ns (1 ns edge). The loop holds bi; bsg sits behind RG (10.4 kohm), which carries no DC
 *    current in use, so the step moves bsg - ct by about 20 uA x RG for good: step_mv is that
 *    move (mean over 500-550 ns minus mean over 300-350 ns). overshoot_mv is how far bsg - ct
 *    goes past its new final value; ring_count counts the swings past +-10% of step_mv around
-*    the final value after bsg - ct first reaches it, so an overshoot past 10% counts 1 and
-*    ringing adds more. The same on bi, the loop's own node: bi_bump_mv is its rise above its
-*    final value, bi_shift_mv its static move, bi_undershoot_mv how far it then swings below its
-*    final value, and bi_ring_count the swings past +-10% of the bump after it (0 = no ringing);
-*    that band is widened to bi's pump ripple (pk-pk over 300-350 ns) where the ripple is larger.
+*    the final value after bsg - ct first reaches it. The same on bi, the loop's own node:
+*    bi_bump_mv is its rise above its final value, bi_shift_mv its static move,
+*    bi_undershoot_mv how far it then swings below its final value, and bi_ring_count the swings
+*    past +-10% of the bump after it (0 = no ringing); that band is widened to bi's pump ripple
+*    (pk-pk over 300-350 ns) where the ripple is larger. The run also gives the pump's mean
+*    output at this corner and supply, ipump_ua (shunt MSH plus reference MSR, 300-350 ns).
+* 2. AC loop gain at that pump current. A switching pump has no operating point, so this part
+*    holds a copy of the block's regulator (devices and sizes as in xschem/mirto_bsw_drv.sch:
+*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, RREF, RREFB, CBP, MSR, RCT, CCT, MST, MSS, M1-M4,
+*    MOU, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt and the wire loads
+*    on vp, bi, x, g, o1; tests/test_bsw_loop_copy.py checks the copy against the netlist), with
+*    the pump replaced by a current source of its mean output into vp. That drops the pump's
+*    output conductance, which would add damping at bi. The loop is broken at M1's gate (the
+*    amplifier input on x): x drives the gate through 1 kH and the test signal enters through
+*    1 F, so the operating point is the closed loop's and the AC loop is open. Loop gain
+*    T = -v(x)/v(x at M1's gate); phase margin = 180 deg + phase(T) where |T| = 1. The pump
+*    current is taken at 1, 1.3 and 1.6 times the measured ipump_ua (a stronger pump: flying
+*    caps, clock, a lower ct), so each corner and temperature is judged where its pump really
+*    runs; a weaker pump leaves the loop out of regulation (g at VDD), where no margin applies.
 *
-* Prints: phase_margin_deg, ugf_mhz (worst over the sweep), per-current lines pm_deg_<ip> and
-* ugf_mhz_<ip>, dc_loop_gain (at that worst point), step_mv, overshoot_mv, ring_count,
-* bi_bump_mv, bi_shift_mv, bi_undershoot_mv, bi_ring_count.
+* Prints: step_mv, overshoot_mv, ring_count, bi_bump_mv, bi_shift_mv, bi_undershoot_mv,
+* bi_ring_count, ipump_ua; phase_margin_deg, ugf_mhz (worst over the three currents), per-point
+* lines pm_deg_<k> and ugf_mhz_<k> (k = 1, 2, 3), dc_loop_gain (at that worst point).
 * A measurement that cannot be taken fails the run (an Error line).
+* Points: one transient of ~0.11 M points (5 ps steps, 550 ns) and three AC sweeps of 321
+* points; ~40 s a run.
 *
 * A bench of signoff/mirto.toml (bswloop): signoff supplies the corner's models, temperature,
 * vdd and the cells' netlists; `signoff sim signoff/mirto.toml bswloop --corner tt` runs it.
@@ -37,52 +41,11 @@
 
 vdd vdd 0 {vdd}
 
-* bias stand-in: mirto_bias's vref_bsw leg (shared by both parts; gates only)
-iref 0 vref 10u
-xmref vref vref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+* bias stand-in: mirto_bias's vref_bsw leg (its input diode, 10u/2u at 50 uA; gates only)
+iref 0 vref 50u
+xmref vref vref 0 0 sg13_lv_nmos w=10u l=2u ng=2 m=1
 
-**** 1. regulator copy for the AC loop gain (bsw_on = VDD, en_b = 0) ****
-vact actsrc 0 0.6
-ract actsrc act 50
-xasw at1 absg at2 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
-rat1 at1 act 1
-rat2 at2 act 1
-xawbsg absg 0 cparasitic C=10f
-* pump: DC equivalent
-iap 0 avp {ip}
-xacr avp 0 cap_cmim w=18u l=18u m=1
-xarf1 avp avm 0 rppd w=0.5u l=15u m=1 b=0
-xacm avm 0 cap_cmim w=18u l=18u m=1
-xarf2 avm abi 0 rppd w=0.5u l=15u m=1 b=0
-xarg abi absg 0 rppd w=0.5u l=20u m=1 b=0
-xampd2 abi 0 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-xampd absg 0 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-* error amplifier
-xam3 ad1 ad1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
-xam4 ag ad1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
-xampu ag vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xam1 ad1 act atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xam2 ag axb atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xamst atn vref ats 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-xamss ats vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xarz ag agz 0 rppd w=0.5u l=600u m=1 b=0
-xacc agz 0 cap_cmim w=8.5u l=8.5u m=1
-* shunt and reference
-xamsh 0 ag abi abi sg13_hv_pmos w=4u l=1u ng=1 m=1
-xarref abi ax 0 rppd w=0.5u l=477u m=1 b=0
-xacbp ax abi cap_cmim w=10u l=10u m=1
-xamsr ax vref 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-* wire loads
-xawvp avp 0 cparasitic C=5f
-xawbi abi 0 cparasitic C=5f
-xawx ax 0 cparasitic C=2f
-xawg ag 0 cparasitic C=2f
-* loop break at M2's gate
-lbrk ax axb 1k
-cbrk axb ainj 1
-vinj ainj 0 dc 0 ac 1
-
-**** 2. the block itself for the load step ****
+**** 1. the block itself for the load step ****
 vct ctsrc 0 0.6
 rct ctsrc ct 50
 xsw t1 bsg t2 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
@@ -92,38 +55,69 @@ xwbsg bsg 0 cparasitic C=10f
 von onsrc 0 pulse(0 {vdd} 20n 100p 100p 1u 2u)
 ron onsrc bsw_on 1k
 istep 0 bsg pulse(0 20u 350n 1n 1n 1u 2u)
-x1 vdd 0 bsw_on ct vref bsg mirto_bsw_drv
+x1 vdd 0 bsw_on ct vref bsg rdy mirto_bsw_drv
+* the leg-2 NAND's inputs in mirto_core (lv gates) on the ready output
+xrdyload rdyl rdy 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xrdyloadp rdyl rdy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+
+**** 2. regulator copy for the AC loop gain (bsw_on = VDD, en_b = 0) ****
+vact actsrc 0 0.6
+ract actsrc act 50
+xasw at1 absg at2 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
+rat1 at1 act 1
+rat2 at2 act 1
+xawbsg absg 0 cparasitic C=10f
+* pump: DC equivalent
+iap 0 avp {ip}
+xacr avp 0 cap_cmim w=12u l=12u m=1
+xarf1 avp avm 0 rppd w=0.5u l=15u m=1 b=0
+xacm avm 0 cap_cmim w=12u l=12u m=1
+xarf2 avm abi 0 rppd w=0.5u l=15u m=1 b=0
+xarg abi absg 0 rppd w=0.5u l=20u m=1 b=0
+xampd2 abi 0 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xampd absg 0 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* first stage, with the ct sense filter
+xarct act actf 0 rppd w=0.5u l=96u m=1 b=0
+xacct actf 0 cap_cmim w=8.2u l=8.2u m=1
+xam3 ad1 ad1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
+xam4 ao1 ad1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
+xamou ao1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xamcl vdd ad1 ao1 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xam1 ad1 axb atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xam2 ao1 actf atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xamst atn vref ats 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xamss ats vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* second stage and its Miller compensation
+xamq ag ao1 vdd vdd sg13_lv_pmos w=16u l=1u ng=1 m=1
+xamql ag vref ags 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xamsl ags vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xarz ag agz 0 rppd w=0.5u l=100u m=1 b=0
+xacc agz ao1 cap_cmim w=15u l=15u m=1
+* shunt and reference
+xamsh 0 ag abi abi sg13_hv_pmos w=4u l=1u ng=1 m=1
+xarref abi axt 0 rppd w=0.5u l=491u m=1 b=0
+xarrefb axt ax 0 rppd w=0.5u l=55u m=1 b=0
+xacbp ax abi cap_cmim w=6u l=6u m=1
+xamsr ax vref 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+* the ready comparator's input on xt (its tail from vref, enabled)
+xamc1 ac1 axt acn 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xamcp1 ac1 ac1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xamct acn vref 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+* wire loads
+xawvp avp 0 cparasitic C=5f
+xawbi abi 0 cparasitic C=5f
+xawx ax 0 cparasitic C=2f
+xawg ag 0 cparasitic C=2f
+xawo ao1 0 cparasitic C=2f
+* loop break at M1's gate
+lbrk ax axb 1k
+cbrk axb ainj 1
+vinj ainj 0 dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control
-* --- 1. AC loop gain over the pump current ---
-set pmmin = 1000
-set ugfmin = 0
-set dcgmin = 0
-foreach ipv 7u 10u 15u 20u 27u 35u
-  alter iap dc = $ipv
-  ac dec 40 10k 1g
-  let t = -v(ax)/v(axb)
-  let tm = mag(t)
-  let tp = 180/pi*cph(t)
-  meas ac fu when tm=1 fall=1
-  meas ac phu find tp at=fu
-  meas ac dcg find tm at=10k
-  let pmv = 180 + phu
-  let fum = fu/1e6
-  echo "pm_deg_$ipv = $&pmv"
-  echo "ugf_mhz_$ipv = $&fum"
-  if pmv < $pmmin
-    set pmmin = "$&pmv"
-    set ugfmin = "$&fum"
-    set dcgmin = "$&dcg"
-  end
-end
-echo "phase_margin_deg = $pmmin"
-echo "ugf_mhz = $ugfmin"
-echo "dc_loop_gain = $dcgmin"
-* --- 2. load step ---
-save v(bsg) v(ct) v(x1.bi)
+* --- 1. load step, and the pump's mean output ---
+save v(bsg) v(ct) v(x1.bi) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
 tran 5p 550n 0 10p
 let npts = length(time)
 echo "points = $&npts"
@@ -135,6 +129,8 @@ meas tran bipre avg v(x1.bi) from=300n to=350n
 meas tran birmax max v(x1.bi) from=300n to=350n
 meas tran birmin min v(x1.bi) from=300n to=350n
 meas tran bimax max v(x1.bi) from=350n to=450n
+meas tran ish avg @n.x1.xmsh.nsg13_hv_pmos[ids] from=300n to=350n
+meas tran isr avg @n.x1.xmsr.nsg13_lv_nmos[ids] from=300n to=350n
 let stp = vfin - vpre
 if abs(stp) < 1m
   echo "Error: the load step moved bsg - ct by less than 1 mV, no step to refer to"
@@ -216,6 +212,11 @@ let bi_bump_mv = bump*1000
 let bi_shift_mv = (bifin - bipre)*1000
 let bi_undershoot_mv = bund*1000
 let bi_ring_count = bcount
+let ipump = ish + isr
+let ipump_ua = ipump*1e6
+if ipump < 1u
+  echo "Error: the pump's mean output is below 1 uA: no operating point for the loop"
+end
 echo "step_mv = $&step_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "ring_count = $&ring_count"
@@ -223,5 +224,45 @@ echo "bi_bump_mv = $&bi_bump_mv"
 echo "bi_shift_mv = $&bi_shift_mv"
 echo "bi_undershoot_mv = $&bi_undershoot_mv"
 echo "bi_ring_count = $&bi_ring_count"
+echo "ipump_ua = $&ipump_ua"
+* --- 2. AC loop gain at 1, 1.3 and 1.6 x the pump's mean output ---
+let ip1 = ipump
+let ip2 = ipump*1.3
+let ip3 = ipump*1.6
+set ipl = ( "$&ip1" "$&ip2" "$&ip3" )
+set pmmin = 1000
+set ugfmin = 0
+set dcgmin = 0
+set kk = 1
+foreach ipv $ipl
+  alter iap dc = $ipv
+  ac dec 40 10k 1g
+  let t = -v(ax)/v(axb)
+  let tm = mag(t)
+  let tp = 180/pi*cph(t)
+  let fu = -1
+  let phu = 0
+  let dcg = 0
+  meas ac fu when tm=1 fall=1
+  meas ac phu find tp at=fu
+  meas ac dcg find tm at=10k
+  if fu < 0
+    echo "Error: no loop-gain crossover at a pump current of $ipv A"
+  end
+  let pmv = 180 + phu
+  let fum = fu/1e6
+  echo "pm_deg_$kk = $&pmv"
+  echo "ugf_mhz_$kk = $&fum"
+  if pmv < $pmmin
+    set pmmin = "$&pmv"
+    set ugfmin = "$&fum"
+    set dcgmin = "$&dcg"
+  end
+  let kn = $kk + 1
+  set kk = "$&kn"
+end
+echo "phase_margin_deg = $pmmin"
+echo "ugf_mhz = $ugfmin"
+echo "dc_loop_gain = $dcgmin"
 .endc
 .end

@@ -14,6 +14,7 @@ C {iopin.sym} -600 -1320 0 0 {name=p3 lab=bsw_on}
 C {iopin.sym} -600 -1280 0 0 {name=p4 lab=ct}
 C {iopin.sym} -600 -1240 0 0 {name=p5 lab=vref_bsw}
 C {iopin.sym} -600 -1200 0 0 {name=p6 lab=bsg}
+C {iopin.sym} -600 -1160 0 0 {name=p7 lab=bsw_rdy}
 
 T {Enable inverter} -60 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1100 0 0 {name=MEN_P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -282,26 +283,28 @@ C {lab_pin.sym} 1020 1020 0 1 {name=lMCL_d lab=vdd}
 C {lab_pin.sym} 980 1050 0 0 {name=lMCL_g lab=d1}
 C {lab_pin.sym} 1020 1080 0 1 {name=lMCL_s lab=o1}
 C {lab_pin.sym} 1020 1050 0 1 {name=lMCL_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 800 0 0 {name=MQ l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 800 0 0 {name=MQ l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 770 0 1 {name=lMQ_s lab=vdd}
 C {lab_pin.sym} 1530 800 0 0 {name=lMQ_g lab=o1}
 C {lab_pin.sym} 1570 830 0 1 {name=lMQ_d lab=g}
 C {lab_pin.sym} 1570 800 0 1 {name=lMQ_b lab=vdd}
-C {sg13g2_pr/rppd.sym} 1550 1050 0 0 {name=RL2 w=0.5u l=236u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1550 1020 0 1 {name=lRL2_p lab=g}
-C {lab_pin.sym} 1550 1080 0 1 {name=lRL2_m lab=gs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1050 0 0 {name=MQL l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 1020 0 1 {name=lMQL_d lab=g}
+C {lab_pin.sym} 1530 1050 0 0 {name=lMQL_g lab=vref_bsw}
+C {lab_pin.sym} 1570 1080 0 1 {name=lMQL_s lab=gs}
+C {lab_pin.sym} 1570 1050 0 1 {name=lMQL_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1300 0 0 {name=MSL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 1270 0 1 {name=lMSL_d lab=gs}
 C {lab_pin.sym} 1530 1300 0 0 {name=lMSL_g lab=bsw_on}
 C {lab_pin.sym} 1570 1330 0 1 {name=lMSL_s lab=vss}
 C {lab_pin.sym} 1570 1300 0 1 {name=lMSL_b lab=vss}
-T {Second stage MQ 16u/2u into RL2 120 kOhm (rppd): MQ at M3's density, so o1 sits at d1
-(no systematic offset whatever VDD is) while g = Iq RL2 sits where MSH needs it,
-0.44-0.75 V at tt. Its gain (~17, log-compressed) lifts the loop's DC gain from 13 to
-134-200: the first cut's bsg - ct rose 21 mV from 1.08 to 1.32 V because a one-stage
-amplifier had to move g by 0.27 V against VDD. MSL cuts RL2 when off.
-MCL 1u/0.5u holds o1 >= d1 - Vth, so MQ is not driven hard while bi ramps and g comes
-back down quickly when bi arrives. MOU holds o1 at VDD when off (MQ off).} 1490 1370 0 0 0.2 0.2 {}
+T {Second stage MQ 16u/1u against the 10 uA sink MQL (2u/2u from vref_bsw): MQ carries
+twice M3's current at twice its W/L, so o1 sits at d1 (the first stage stays balanced whatever
+VDD is) while g goes where MSH needs it, 0.24-1.05 V over corners and supply. DC loop gain
+470-890 (one-stage first cut: 13-26; its bsg - ct rose 21 mV from 1.08 to 1.32 V because the
+amplifier had to move g by 0.27 V against VDD; a resistor load, 120 kOhm, left 2.4 mV at ff, 85 C).
+MSL cuts the sink when off. MCL 1u/0.5u holds o1 >= d1 - Vth, so MQ is not driven hard while
+bi ramps and g comes back down sooner when bi arrives. MOU holds o1 at VDD when off.} 1490 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1050 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 1 {name=lM1_d lab=d1}
 C {lab_pin.sym} 380 1050 0 0 {name=lM1_g lab=x}
@@ -347,9 +350,12 @@ g = bi - Vsg within the amplifier's 0.4-0.95 V
 (0.88 V at ss, -20 C, 1.08 V; 0.52 V at ff, 85 C,
 1.32 V). It sinks what the pump gives beyond RREF's
 5 uA: 3-26 uA; it runs out near 40 uA.} 1740 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 1050 0 0 {name=RREF w=0.5u l=546u model=rppd body=bi spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 1050 0 0 {name=RREF w=0.5u l=491u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 1020 0 1 {name=lRREF_p lab=bi}
-C {lab_pin.sym} 2300 1080 0 1 {name=lRREF_m lab=x}
+C {lab_pin.sym} 2300 1080 0 1 {name=lRREF_m lab=xt}
+C {sg13g2_pr/rppd.sym} 2450 1050 0 0 {name=RREFB w=0.5u l=55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2450 1020 0 1 {name=lRREFB_p lab=xt}
+C {lab_pin.sym} 2450 1080 0 1 {name=lRREFB_m lab=x}
 C {sg13g2_pr/cap_cmim.sym} 2600 1050 0 0 {name=CBP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1020 0 1 {name=lCBP_t lab=x}
 C {lab_pin.sym} 2600 1080 0 1 {name=lCBP_b lab=bi}
@@ -358,6 +364,8 @@ C {lab_pin.sym} 2320 1320 0 1 {name=lMSR_d lab=x}
 C {lab_pin.sym} 2280 1350 0 0 {name=lMSR_g lab=vref_bsw}
 C {lab_pin.sym} 2320 1380 0 1 {name=lMSR_s lab=vss}
 C {lab_pin.sym} 2320 1350 0 1 {name=lMSR_b lab=vss}
+T {RREF + RREFB (491u + 55u): the tap xt sits 10% of the drop above x, so xt > ct
+once bi - ct > 1.08 V (90% of the final value, at every corner: a ratio of one resistor).} 2240 1240 0 0 0.2 0.2 {}
 T {Reference: MSR 1u/2u mirrors 4.33 uA from vref_bsw (the bias block's input diode,
 10u/2u in 5 um fingers at 50 uA); RREF 546u x 0.5u rppd = 277 kOhm, so bi - x = 1.2 V and the loop
 sets x = ct (amplifier offset ~ +1 mV at tt). Tracks no supply.
@@ -366,9 +374,9 @@ the mirrored current -5% (ss, -20 C) to +4% (ff, 85 C), width
 1u against the reference's 2u. Product: +3.5% at ss, -20 C with
 res_wcs, -5% at ff, 85 C with res_bcs; with rppd and MOS
 corners crossed the spread reaches +-14%.
-RREF drawn over an n-well tied to bi (body = bi): its ~30 fF to the body then moves with bi,
-and with CBP 0.05 pF x follows bi at 0.96 above ~10 MHz (0.8 with the body on vss), without a large
-CBP that would have to charge to 1.2 V through RREF at each start-up.} 2240 1420 0 0 0.2 0.2 {}
+CBP 0.05 pF across RREF: x follows bi at ~0.8 above ~10 MHz. A larger CBP (or RREF's body
+tied to bi) makes x follow bi's start-up ramp before RREF's 1.2 V drop exists: the loop then
+regulates too early and creeps for 100-200 ns (tb/blocks/bsw_drv.sp, tt).} 2240 1420 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 2900 1050 0 0 {name=RCT w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 1020 0 1 {name=lRCT_p lab=ct}
@@ -380,6 +388,69 @@ T {RCT 49 kOhm, CCT 0.1 pF: 5 ns low-pass on the ct sense. ct carries
 the tank's 2f common-mode ripple (~50 mV at 9.8 GHz); on M2's gate in
 weak inversion it would rectify into a VDD- and amplitude-dependent
 offset. The gate draws no DC current, so ctf = ct at DC.} 2840 1120 0 0 0.2 0.2 {}
+
+T {Ready comparator: bsw_rdy = 1 once bi - ct > 1.08 V (xt above ctf), for the tail leg-2 gate in mirto_core} 3400 650 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 800 0 0 {name=MCP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 770 0 1 {name=lMCP1_s lab=vdd}
+C {lab_pin.sym} 3480 800 0 0 {name=lMCP1_g lab=c1}
+C {lab_pin.sym} 3520 830 0 1 {name=lMCP1_d lab=c1}
+C {lab_pin.sym} 3520 800 0 1 {name=lMCP1_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 800 0 0 {name=MCP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 770 0 1 {name=lMCP2_s lab=vdd}
+C {lab_pin.sym} 3780 800 0 0 {name=lMCP2_g lab=c1}
+C {lab_pin.sym} 3820 830 0 1 {name=lMCP2_d lab=cq}
+C {lab_pin.sym} 3820 800 0 1 {name=lMCP2_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1050 0 0 {name=MC1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 1020 0 1 {name=lMC1_d lab=c1}
+C {lab_pin.sym} 3480 1050 0 0 {name=lMC1_g lab=xt}
+C {lab_pin.sym} 3520 1080 0 1 {name=lMC1_s lab=cn}
+C {lab_pin.sym} 3520 1050 0 1 {name=lMC1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1050 0 0 {name=MC2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 1020 0 1 {name=lMC2_d lab=cq}
+C {lab_pin.sym} 3780 1050 0 0 {name=lMC2_g lab=ctf}
+C {lab_pin.sym} 3820 1080 0 1 {name=lMC2_s lab=cn}
+C {lab_pin.sym} 3820 1050 0 1 {name=lMC2_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 1300 0 0 {name=MCT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 1270 0 1 {name=lMCT_d lab=cn}
+C {lab_pin.sym} 3630 1300 0 0 {name=lMCT_g lab=vref_bsw}
+C {lab_pin.sym} 3670 1330 0 1 {name=lMCT_s lab=cs}
+C {lab_pin.sym} 3670 1300 0 1 {name=lMCT_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 1550 0 0 {name=MCS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 1520 0 1 {name=lMCS_d lab=cs}
+C {lab_pin.sym} 3630 1550 0 0 {name=lMCS_g lab=bsw_on}
+C {lab_pin.sym} 3670 1580 0 1 {name=lMCS_s lab=vss}
+C {lab_pin.sym} 3670 1550 0 1 {name=lMCS_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1050 0 0 {name=MCO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 1020 0 1 {name=lMCO_d lab=cq}
+C {lab_pin.sym} 4080 1050 0 0 {name=lMCO_g lab=en_b}
+C {lab_pin.sym} 4120 1080 0 1 {name=lMCO_s lab=vss}
+C {lab_pin.sym} 4120 1050 0 1 {name=lMCO_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 800 0 0 {name=MRI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 770 0 1 {name=lMRI1P_s lab=vdd}
+C {lab_pin.sym} 4380 800 0 0 {name=lMRI1P_g lab=cq}
+C {lab_pin.sym} 4420 830 0 1 {name=lMRI1P_d lab=rdb}
+C {lab_pin.sym} 4420 800 0 1 {name=lMRI1P_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1050 0 0 {name=MRI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 1020 0 1 {name=lMRI1N_d lab=rdb}
+C {lab_pin.sym} 4380 1050 0 0 {name=lMRI1N_g lab=cq}
+C {lab_pin.sym} 4420 1080 0 1 {name=lMRI1N_s lab=vss}
+C {lab_pin.sym} 4420 1050 0 1 {name=lMRI1N_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 800 0 0 {name=MRI2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 770 0 1 {name=lMRI2P_s lab=vdd}
+C {lab_pin.sym} 4680 800 0 0 {name=lMRI2P_g lab=rdb}
+C {lab_pin.sym} 4720 830 0 1 {name=lMRI2P_d lab=bsw_rdy}
+C {lab_pin.sym} 4720 800 0 1 {name=lMRI2P_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1050 0 0 {name=MRI2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 1020 0 1 {name=lMRI2N_d lab=bsw_rdy}
+C {lab_pin.sym} 4680 1050 0 0 {name=lMRI2N_g lab=rdb}
+C {lab_pin.sym} 4720 1080 0 1 {name=lMRI2N_s lab=vss}
+C {lab_pin.sym} 4720 1050 0 1 {name=lMRI2N_b lab=vss}
+T {MC1, MC2 1u/1u against MCP1, MCP2 2u/1u, 5 uA tail MCT 1u/2u from vref_bsw:
+a comparator, not a feedback amplifier (open loop). Its threshold is 120 mV of
+RREF's drop, so its offset (a few mV) moves the switch point by ~0.5%.
+cq swings from ~ct - Vgs to VDD; MRI1/MRI2 square it into bsw_rdy (0/VDD).
+MCO holds cq at 0 when off, so bsw_rdy = 0 while the band is low;
+MCS cuts the tail. Off current: none.} 3440 1620 0 0 0.2 0.2 {}
 
 T {Estimated wire loads (routes of ~20-50 um)} -60 1900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2050 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}

@@ -28,6 +28,7 @@ C {iopin.sym} -400 30 0 0 {name=p16 lab=swb2}
 C {iopin.sym} -400 60 0 0 {name=p17 lab=swb1}
 C {iopin.sym} -400 90 0 0 {name=p18 lab=swb0}
 C {iopin.sym} -400 120 0 0 {name=p19 lab=bsg}
+C {iopin.sym} -400 150 0 0 {name=p20 lab=bsw_rdy}
 T {MT1: tail leg 1, 280u/0.5u (28 x the 10u/0.5u bias diode at 100 uA = 3.0 mA, low band);
 long L for output resistance and low 1/f noise; Vdsat ~0.25 V leaves headroom at Vct 0.75 V, 1.08 V} 40 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=0.5u w=280u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,7 +44,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtg}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=d2}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
 T {MSW: series switch of leg 2, 300u/0.13u: ~8 ohm at Vsg = 1.2 V, 40 mV of the tail's headroom at 5 mA.
-On only when sgate = 0, i.e. tail_hi = 1 and the band-switch gate bsg is up (NAND below), so that leg 2
+On only when sgate = 0, i.e. tail_hi = 1 and the band-switch drive is up (NAND below), so that leg 2
 never drives the low-band tank while the band switch is still open: a low-to-high hop would otherwise
 over-volt the off bank switches (doc/design_review.rst, second review, case 1)} 1240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSW l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -51,16 +52,17 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=sgate}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=ct}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {MNA/MNB, MPA/MPB: sgate = NAND(tail_hi, bsg). bsg reaches 1.95 V, so its two devices are
-thick-oxide; MNB 4u/0.45u against MPB 2u/0.45u flips near bsg = 0.8 V} 1540 -100 0 0 0.2 0.2 {}
+T {MNA/MNB, MPA/MPB: sgate = NAND(tail_hi, bsw_rdy). bsw_rdy (mirto_bsw_drv) rises once
+bsg - ct > 1.08 V, sensed against ct there (the first cut's NAND on bsg alone flipped near
+bsg = 0.8 V, before the band switch conducted); tail_hi falling turns MSW off at once (MPA).} 1540 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=tail_hi}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=sgate}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=bsg}
+C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=bsw_rdy}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=sgate}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -68,9 +70,9 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l111 lab=sgate}
 C {lab_pin.sym} 2080 0 0 0 {name=l112 lab=tail_hi}
 C {lab_pin.sym} 2120 30 0 1 {name=l113 lab=xn}
 C {lab_pin.sym} 2120 0 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MNB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l115 lab=xn}
-C {lab_pin.sym} 2380 0 0 0 {name=l116 lab=bsg}
+C {lab_pin.sym} 2380 0 0 0 {name=l116 lab=bsw_rdy}
 C {lab_pin.sym} 2420 30 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l118 lab=vss}
 T {M1/M2: cross-coupled pair, 120u/0.13u each (24 fingers of 5 um): gm ~35 mS at 4 mA for a
