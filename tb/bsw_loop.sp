@@ -15,7 +15,7 @@
 * 2. AC loop gain at that pump current. A switching pump has no operating point, so this part
 *    holds a copy of the block's regulator (devices and sizes as in xschem/mirto_bsw_drv.sch:
 *    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, RREF, RREFB, CBP, MSR, RCT, CCT, MST, MSS, M1-M4,
-*    MOU, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt and the wire loads
+*    MOU, MPG, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt and the wire loads
 *    on vp, bi, x, g, o1; tests/test_bsw_loop_copy.py checks the copy against the netlist), with
 *    the pump replaced by a current source of its mean output into vp. That drops the pump's
 *    output conductance, which would add damping at bi. The loop is broken at M1's gate (the
@@ -82,6 +82,7 @@ xacct actf 0 cap_cmim w=8.2u l=8.2u m=1
 xam3 ad1 ad1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
 xam4 ao1 ad1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
 xamou ao1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xampg ag vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xamcl vdd ad1 ao1 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 xam1 ad1 axb atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xam2 ao1 actf atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -230,6 +231,7 @@ let ip1 = ipump
 let ip2 = ipump*1.3
 let ip3 = ipump*1.6
 set ipl = ( "$&ip1" "$&ip2" "$&ip3" )
+save v(ax) v(axb)
 set pmmin = 1000
 set ugfmin = 0
 set dcgmin = 0

@@ -10,7 +10,7 @@ BENCH = ROOT / "tb" / "bsw_loop.sp"
 
 # schematic device -> its name in the copy
 DEVICES = {name: f"xa{name.lower()}" for name in
-           ("CR", "RF1", "CM", "RF2", "RG", "MPD2", "MPD", "M3", "M4", "MOU", "MCL", "MQ", "MQL",
+           ("CR", "RF1", "CM", "RF2", "RG", "MPD2", "MPD", "M3", "M4", "MOU", "MPG", "MCL", "MQ", "MQL",
             "MSL", "M1", "M2", "MST", "MSS", "RZ", "CC", "MSH", "RREF", "RREFB", "CBP", "MSR",
             "RCT", "CCT")}
 DEVICES |= {"CWVP": "xawvp", "CWBI": "xawbi", "CWX": "xawx", "CWG": "xawg", "CWO": "xawo"}

@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 -900 0 0 {name=lMEN_N_g lab=bsw_on}
 C {lab_pin.sym} 20 -870 0 1 {name=lMEN_N_s lab=vss}
 C {lab_pin.sym} 20 -900 0 1 {name=lMEN_N_b lab=vss}
 T {MEN_P/MEN_N 0.6u/0.3u: en_b drives only
-the gates of MPS, MPD, MPD2 (~30 fF)} -60 -820 0 0 0.2 0.2 {}
+the gates of MPD, MPD2, MCO, MOL (~30 fF)} -60 -820 0 0 0.2 0.2 {}
 
 T {Ring clock: NAND (bsw_on, r4) + 4 inverters, pull-downs starved by vref_bsw mirrors} 340 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1100 0 0 {name=MR0C l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -175,12 +175,16 @@ MDA, MDB 1.5u/3u: switch a 0.49 pF flying cap in ~0.3 ns.} 2240 -820 0 0 0.2 0.2
 T {Doubler: cross-coupled hv chargers and output switches, 0.6 pF flying caps} -60 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMPS_s lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=lMPS_g lab=en_b}
+C {lab_pin.sym} -20 0 0 0 {name=lMPS_g lab=vss}
 C {lab_pin.sym} 20 30 0 1 {name=lMPS_d lab=vin}
 C {lab_pin.sym} 20 0 0 1 {name=lMPS_b lab=vdd}
 T {MPS 4u/0.13u: pump input, a few
-mV at its current peaks; open when
-off, so nothing flows from vdd} -60 60 0 0 0.2 0.2 {}
+mV at its current peaks; always on:
+with the ring stopped nothing flows,
+and vin (the isolated well) is held at
+VDD, where an open switch left it
+floating and the off state with no
+operating point (ss, -20 C)} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNA l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=lMNA_d lab=fa}
 C {lab_pin.sym} 380 0 0 0 {name=lMNA_g lab=fb}
@@ -278,6 +282,11 @@ C {lab_pin.sym} 1020 770 0 1 {name=lMOU_s lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=lMOU_g lab=bsw_on}
 C {lab_pin.sym} 1020 830 0 1 {name=lMOU_d lab=o1}
 C {lab_pin.sym} 1020 800 0 1 {name=lMOU_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 800 0 0 {name=MPG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 770 0 1 {name=lMPG_s lab=vdd}
+C {lab_pin.sym} 1230 800 0 0 {name=lMPG_g lab=bsw_on}
+C {lab_pin.sym} 1270 830 0 1 {name=lMPG_d lab=g}
+C {lab_pin.sym} 1270 800 0 1 {name=lMPG_b lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MCL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1020 0 1 {name=lMCL_d lab=vdd}
 C {lab_pin.sym} 980 1050 0 0 {name=lMCL_g lab=d1}
@@ -304,7 +313,8 @@ VDD is) while g goes where MSH needs it, 0.24-1.05 V over corners and supply. DC
 470-890 (one-stage first cut: 13-26; its bsg - ct rose 21 mV from 1.08 to 1.32 V because the
 amplifier had to move g by 0.27 V against VDD; a resistor load, 120 kOhm, left 2.4 mV at ff, 85 C).
 MSL cuts the sink when off. MCL 1u/0.5u holds o1 >= d1 - Vth, so MQ is not driven hard while
-bi ramps and g comes back down sooner when bi arrives. MOU holds o1 at VDD when off.} 1490 1370 0 0 0.2 0.2 {}
+bi ramps and g comes back down sooner when bi arrives. MOU holds o1 and MPG holds g at VDD
+when off (shunt off at enable; g does not float, which had left the off state with no operating point).} 1490 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1050 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 1 {name=lM1_d lab=d1}
 C {lab_pin.sym} 380 1050 0 0 {name=lM1_g lab=x}

@@ -3,8 +3,8 @@
 * Load: the band switch itself (sg13_lv_nmos 700u/0.13u, ng=70, d=t1 s=t2 b=vss), t1 and t2 tied
 * to ct through 1 ohm each, plus 10 fF for the route from the driver to the switch gate.
 * ct: 50 ohm to 0.6 V with a 9.8 GHz common-mode ripple of 50 mV peak (2 x 4.9 GHz).
-* vref_bsw: an ideal 10 uA into a diode-connected sg13_lv_nmos 2u/2u, a stand-in for the
-* vref_bsw leg of mirto_bias.
+* vref_bsw: the bias block's input diode (sg13_lv_nmos 10u/2u, 2 fingers) at its 50 uA, a
+* stand-in for mirto_bias's vref_bsw leg. bsw_rdy loads the leg-2 NAND's two lv gates.
 * bsw_on: 0 -> VDD at 20 ns and back to 0 at 540 ns, 100 ps edges through 1 kohm.
 * The step is limited to 10 ps so the 9.8 GHz ripple gets ~10 points a period (4 ps moves the
 * ripple figure by 1%).
@@ -14,6 +14,8 @@
 *   ripple_mv   peak-to-peak of v(bsg) - v(ct), the 9.8 GHz part included
 *   settle_ns   from bsw_on rising (20 ns) to the last time |v(bsg) - v(ct) - final| exceeds 10 mV
 *   idd_ua      mean supply current
+*   rdy_ns      from bsw_on rising to bsw_rdy rising; rdy_vgs_mv, bsg - ct then
+*   rdy_off_ns  from bsw_on falling to bsw_rdy falling
 *   off_bsg_mv  v(bsg) 50 ns after bsw_on falls (mean over 1 ns, which removes the 9.8 GHz
 *               ripple coupled through the switch gate)
 *   and, for information: vgs_peak_mv (largest v(bsg) - v(ct) while on, gate-oxide check),
@@ -38,8 +40,8 @@
 vdd vdd 0 {vdd}
 
 * bias stand-in: mirto_bias's vref_bsw leg
-iref 0 vref 10u
-xmref vref vref 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+iref 0 vref 50u
+xmref vref vref 0 0 sg13_lv_nmos w=10u l=2u ng=2 m=1
 
 * centre tap: 50 ohm source with the 2nd-harmonic common-mode ripple
 vct ctsrc 0 dc 0.6 sin(0.6 50m 9.8g)
@@ -55,11 +57,13 @@ xwbsg bsg 0 cparasitic C=10f
 von onsrc 0 pulse(0 {vdd} 20n 100p 100p 519.9n 2u)
 ron onsrc bsw_on 1k
 
-x1 vdd 0 bsw_on ct vref bsg mirto_bsw_drv
+x1 vdd 0 bsw_on ct vref bsg rdy mirto_bsw_drv
+xrdyn rdyl rdy 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xrdyp rdyl rdy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 .options method=gear reltol=1e-4
 .control
-save v(bsg) v(ct) i(vdd) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
+save v(bsg) v(ct) v(rdy) v(vdd) i(vdd) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
 tran 5p 600n 0 10p
 let npts = length(time)
 echo "points = $&npts"
@@ -73,6 +77,10 @@ meas tran iddoff avg i(vdd) from=5n to=19n
 meas tran offbsg avg v(bsg) from=589.5n to=590.5n
 meas tran ish avg @n.x1.xmsh.nsg13_hv_pmos[ids] from=440n to=540n
 meas tran isr avg @n.x1.xmsr.nsg13_lv_nmos[ids] from=440n to=540n
+let half = v(vdd)[0] / 2
+meas tran trdy when v(rdy)=half rise=1
+meas tran trdyoff when v(rdy)=half fall=1
+meas tran vrdy find vgs at=trdy
 let err = abs(vgs - bsgct)
 meas tran errend max err from=500n to=535n
 let errw = err * (time lt 535n)
@@ -85,6 +93,9 @@ let ripple_mv = (vmax - vmin) * 1000
 let settle_ns = (tset - 20n) * 1e9
 let idd_ua = -iddon * 1e6
 let off_bsg_mv = offbsg * 1000
+let rdy_ns = (trdy - 20n) * 1e9
+let rdy_vgs_mv = vrdy * 1000
+let rdy_off_ns = (trdyoff - 540n) * 1e9
 let vgs_peak_mv = vpeak * 1000
 let ishunt_ua = ish * 1e6
 let ipump_ua = (ish + isr) * 1e6
@@ -93,6 +104,9 @@ echo "bsg_ct_mv = $&bsg_ct_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
 echo "idd_ua = $&idd_ua"
+echo "rdy_ns = $&rdy_ns"
+echo "rdy_vgs_mv = $&rdy_vgs_mv"
+echo "rdy_off_ns = $&rdy_off_ns"
 echo "off_bsg_mv = $&off_bsg_mv"
 echo "vgs_peak_mv = $&vgs_peak_mv"
 echo "ishunt_ua = $&ishunt_ua"

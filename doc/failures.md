@@ -58,3 +58,34 @@ Each entry: what failed, in which run, its cause and its fix.
     band switch only conducts near ct + 0.9 V. Open; next: take the NAND's bsg input against ct.
 12. **The divider load does not divide at ss, -20 °C** (`osc`, ss_cold: ratio 1.000 in both bands).
     Not yet analysed; the bench load's latch gain at the slow corner is the first suspect.
+
+## Band-switch driver (mirto_bsw_drv) and the tail leg-2 gate
+
+1. **bsg - ct followed VDD.** First cut (one-stage amplifier M1-M4 driving the shunt MSH):
+   driver alone (tb/blocks deck, tt, ct 0.53 V) 1196.6 mV at 1.08 V and 1217.7 mV at 1.32 V;
+   `push`, tt: +20.6 mV (code 0) and +23.1 mV (code 15) from 1.08 to 1.32 V, high band 48 and
+   84 MHz/V. Cause: a DC loop gain of 13: the amplifier's output g had to move 0.27 V (MSH's
+   current rises 7 -> 25 uA with the pump's) against its VDD-referred balance. Fix: a second
+   stage (MQ) that keeps the first stage balanced; loop gain 470-970 (`bswloop`).
+2. **Miller slew at enable.** Two-stage, Miller cap 0.49 pF, o1 held at 0 while off (tt,
+   1.32 V, driver alone): o1 crawled up at 4.5 mV/ns, bsg - ct overshot to 1.69 V, settled at
+   398 ns. Fix: 0.34 pF, 10 uA first stage, L = 1u loads (mirror pole above 50 MHz), o1 held at
+   VDD while off, clamp MCL on o1.
+3. **x followed bi's ramp.** With CBP 0.6 pF across RREF (or RREF's body on bi) x rose with bi
+   before RREF's 1.2 V drop existed: the loop regulated early, bi sagged and crept (tt,
+   1.32 V: 1.094 V at 475 ns), and the ready tap fired 25 ns early, at bsg - ct = 0.28 V.
+   Fix: CBP 0.05 pF, RREF's body on vss.
+4. **Resistor load in the second stage.** MQ into 120 kOhm: 2.4 mV from 1.08 to 1.32 V at
+   ff, 85 C (driver alone, ct 0.40 V); `push` ff_hot 1154.6/1158.3/1161.0 mV (code 0).
+   Cause: MQ's current followed g (2-9 uA), so o1 left d1. Fix: a 10 uA sink (MQL) as
+   MQ's load: 0.6 mV there, 0.2 mV at tt.
+5. **Leg-2 gate sensed in the core without a reference.** An hv NMOS from bsg to ct against a
+   PMOS mirror and a weak NMOS load (DC sweep, kit models): switch point bsg - ct = 0.94 V at
+   tt, 0.74-0.77 V at ff, 85 C, and none at ss, -20 C up to 1.48 V (leg 2 never on).
+   Rejected. Fix: a comparator in the driver on a 90% tap of RREF (bsw_rdy, a new port).
+6. **ss, -20 C, 1.08 V: the pump runs out** (old and new driver alike). Driver alone: ct
+   0.75 V gives 1164 mV and ct 0.70 V 1213 mV, against 1229 mV at 1.32 V: g sits at VDD. The
+   doubler's flying node peaks at 2.055 V, and RF1 + RF2 (15.6 kOhm) drop 91 mV at 5.8 uA.
+   Tried: wider pump switches (6u, 10u: 1163.8 and 1147.7 mV, no gain); RF1, RF2 halved
+   (1234 mV at ct 0.70 V, but 6.7 mV ripple there, 5.4 mV at ff 1.32 V, 338 ns settling):
+   rejected. Open: a pump with more headroom at 1.08 V.
