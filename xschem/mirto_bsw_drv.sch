@@ -178,6 +178,21 @@ C {lab_pin.sym} 20 -30 0 1 {name=lMPS_s lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=lMPS_g lab=vss}
 C {lab_pin.sym} 20 30 0 1 {name=lMPS_d lab=vin}
 C {lab_pin.sym} 20 0 0 1 {name=lMPS_b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=MFA l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=lMFA_s lab=fa}
+C {lab_pin.sym} 180 300 0 0 {name=lMFA_g lab=vp}
+C {lab_pin.sym} 220 330 0 1 {name=lMFA_d lab=vdd}
+C {lab_pin.sym} 220 300 0 1 {name=lMFA_b lab=fa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 550 0 0 {name=MFB l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 520 0 1 {name=lMFB_s lab=fb}
+C {lab_pin.sym} 180 550 0 0 {name=lMFB_g lab=vp}
+C {lab_pin.sym} 220 580 0 1 {name=lMFB_d lab=vdd}
+C {lab_pin.sym} 220 550 0 1 {name=lMFB_b lab=fb}
+T {MFA, MFB 0.3u/0.45u hv, well on fa, fb: with the ring stopped
+(vp = 0) they hold fa, fb at VDD, where every switch of the
+doubler is off and the nodes floated (no operating point at ss,
+-20 C, low band). Running, their gate vp sits within the output
+switch's drop of the flying node's peak: off.} -60 620 0 0 0.2 0.2 {}
 T {MPS 4u/0.13u: pump input, a few
 mV at its current peaks; always on:
 with the ring stopped nothing flows,
