@@ -12,23 +12,24 @@
 *    past +-10% of the bump after it (0 = no ringing); that band is widened to bi's pump ripple
 *    (pk-pk over 300-350 ns) where the ripple is larger. The run also gives the pump's mean
 *    output at this corner and supply, ipump_ua (shunt MSH plus reference MSR, 300-350 ns).
-* 2. AC loop gain at that pump current. A switching pump has no operating point, so this part
+* 2. AC loop gain at that operating point. A switching pump has no operating point, so this part
 *    holds a copy of the block's regulator (devices and sizes as in xschem/mirto_bsw_drv.sch:
 *    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, RREF, RREFB, CBP, MSR, RCT, CCT, MST, MSS, M1-M4,
 *    MOU, MPG, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt and the wire loads
 *    on vp, bi, x, g, o1; tests/test_bsw_loop_copy.py checks the copy against the netlist), with
-*    the pump replaced by a current source of its mean output into vp. That drops the pump's
-*    output conductance, which would add damping at bi. The loop is broken at M1's gate (the
+*    the pump replaced by its Thevenin equivalent: 7.3 kohm (1/(2 f C) of the 0.49 pF flying
+*    caps at ~140 MHz) from an open-circuit voltage that reproduces the block's mean vp and
+*    pump current (vp + ipump x 7.3 kohm), so the copy sits where the block regulates. The loop is broken at M1's gate (the
 *    amplifier input on x): x drives the gate through 1 kH and the test signal enters through
 *    1 F, so the operating point is the closed loop's and the AC loop is open. Loop gain
-*    T = -v(x)/v(x at M1's gate); phase margin = 180 deg + phase(T) where |T| = 1. The pump
-*    current is taken at 1, 1.3 and 1.6 times the measured ipump_ua (a stronger pump: flying
-*    caps, clock, a lower ct), so each corner and temperature is judged where its pump really
-*    runs; a weaker pump leaves the loop out of regulation (g at VDD), where no margin applies.
+*    T = -v(x)/v(x at M1's gate); phase margin = 180 deg + phase(T) where |T| = 1. The pump's
+*    open-circuit voltage is taken as measured and 0.1 and 0.2 V above (a stronger pump: more
+*    shunt current, the follower pole moves), so each corner and temperature is judged where
+*    its pump really runs.
 *
 * Prints: step_mv, overshoot_mv, ring_count, bi_bump_mv, bi_shift_mv, bi_undershoot_mv,
 * bi_ring_count, ipump_ua; phase_margin_deg, ugf_mhz (worst over the three currents), per-point
-* lines pm_deg_<k> and ugf_mhz_<k> (k = 1, 2, 3), dc_loop_gain (at that worst point).
+* lines pm_deg_<k> and ugf_mhz_<k> (k = 1, 2, 3 for the three open-circuit voltages), dc_loop_gain (at that worst point).
 * A measurement that cannot be taken fails the run (an Error line).
 * Points: one transient of ~0.11 M points (5 ps steps, 550 ns) and three AC sweeps of 321
 * points; ~40 s a run.
@@ -37,7 +38,7 @@
 * vdd and the cells' netlists; `signoff sim signoff/mirto.toml bswloop --corner tt` runs it.
 
 .include ../build/xschem/mirto_bsw_drv.spice
-.param vdd=1.2 ip=15u
+.param vdd=1.2 voc=2.2
 
 vdd vdd 0 {vdd}
 
@@ -67,8 +68,9 @@ xasw at1 absg at2 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
 rat1 at1 act 1
 rat2 at2 act 1
 xawbsg absg 0 cparasitic C=10f
-* pump: DC equivalent
-iap 0 avp {ip}
+* pump: its Thevenin equivalent, the open-circuit voltage behind the flying caps' 1/(2 f C)
+vap avoc 0 {voc}
+rap avoc avp 7.3k
 xacr avp 0 cap_cmim w=12u l=12u m=1
 xarf1 avp avm 0 rppd w=0.5u l=15u m=1 b=0
 xacm avm 0 cap_cmim w=12u l=12u m=1
@@ -118,7 +120,7 @@ vinj ainj 0 dc 0 ac 1
 .options method=gear reltol=1e-4
 .control
 * --- 1. load step, and the pump's mean output ---
-save v(bsg) v(ct) v(x1.bi) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
+save v(bsg) v(ct) v(x1.bi) v(x1.vp) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
 tran 5p 550n 0 10p
 let npts = length(time)
 echo "points = $&npts"
@@ -131,6 +133,7 @@ meas tran birmax max v(x1.bi) from=300n to=350n
 meas tran birmin min v(x1.bi) from=300n to=350n
 meas tran bimax max v(x1.bi) from=350n to=450n
 meas tran ish avg @n.x1.xmsh.nsg13_hv_pmos[ids] from=300n to=350n
+meas tran vpm avg v(x1.vp) from=300n to=350n
 meas tran isr avg @n.x1.xmsr.nsg13_lv_nmos[ids] from=300n to=350n
 let stp = vfin - vpre
 if abs(stp) < 1m
@@ -226,18 +229,18 @@ echo "bi_shift_mv = $&bi_shift_mv"
 echo "bi_undershoot_mv = $&bi_undershoot_mv"
 echo "bi_ring_count = $&bi_ring_count"
 echo "ipump_ua = $&ipump_ua"
-* --- 2. AC loop gain at 1, 1.3 and 1.6 x the pump's mean output ---
-let ip1 = ipump
-let ip2 = ipump*1.3
-let ip3 = ipump*1.6
-set ipl = ( "$&ip1" "$&ip2" "$&ip3" )
+* --- 2. AC loop gain with the pump's open-circuit voltage as measured, and 0.1, 0.2 V above ---
+let voc1 = vpm + ipump*7.3e3
+let voc2 = voc1 + 0.1
+let voc3 = voc1 + 0.2
+set ipl = ( "$&voc1" "$&voc2" "$&voc3" )
 save v(ax) v(axb)
 set pmmin = 1000
 set ugfmin = 0
 set dcgmin = 0
 set kk = 1
 foreach ipv $ipl
-  alter iap dc = $ipv
+  alter vap dc = $ipv
   ac dec 40 10k 1g
   let t = -v(ax)/v(axb)
   let tm = mag(t)
@@ -249,7 +252,7 @@ foreach ipv $ipl
   meas ac phu find tp at=fu
   meas ac dcg find tm at=10k
   if fu < 0
-    echo "Error: no loop-gain crossover at a pump current of $ipv A"
+    echo "Error: no loop-gain crossover with the pump at $ipv V open-circuit"
   end
   let pmv = 180 + phu
   let fum = fu/1e6

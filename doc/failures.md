@@ -89,3 +89,28 @@ Each entry: what failed, in which run, its cause and its fix.
    Tried: wider pump switches (6u, 10u: 1163.8 and 1147.7 mV, no gain); RF1, RF2 halved
    (1234 mV at ct 0.70 V, but 6.7 mV ripple there, 5.4 mV at ff 1.32 V, 338 ns settling):
    rejected. Open: a pump with more headroom at 1.08 V.
+7. **The off state had no operating point.** `push`, ss_cold, low band (driver off): code 0
+   and code 15 at 1.08 V: gmin and source stepping failed, ngspice fell back to a transient
+   operating point, and the runs read a dead first window (0.8 mV) and 8.48 GHz. Cause: with
+   the driver off, g (MSH's gate), the pump input vin and the flying nodes fa, fb were held by
+   no device (all off). Fix: MPG holds g at VDD, MPS always on (vin at VDD), MFA/MFB (hv PMOS,
+   gate vp) hold fa, fb at VDD while the ring is stopped; the failing deck then converges.
+8. **Settling misses the 150 ns target** (met within 300 ns). `bswdc` (schematic): 225 ns at
+   ff_hot, 264 ns at ss_cold (1.08 V), 234 ns at tt. Tried: filter caps CR, CM 0.49 -> 0.22 pF
+   (tt 1.32 V: 84 ns, but 247 ns at 1.08 V, where the pump's ramp is the limit); o1 held low at
+   enable (clean ramp, then o1 climbs at 10 mV/ns through the Miller cap: 290 mV overshoot, 295
+   ns); the clamp MCL on o1 (218 -> 178 ns at tt). Cause: the first stage's slew into the
+   Miller cap at the end of the ramp (SR/UGF is fixed by the weak-inversion pair) and bi's
+   approach with ~2 V of pump drive. Open.
+9. **bsw_rdy fires while bsg still lags.** `bswdc`: bsg - ct is 0.85-1.02 V when bsw_rdy rises
+   (it senses bi, and bsg follows through RG, ~10 ns). Better than the first cut's ~0.3 V but
+   short of the 1.08 V tap. Open: sense on a replica of RG's delay.
+10. **Hops through a half-on band switch** (tb/blocks/bsw_hop.sp, tt, PWL control word): the
+    least differential peak at the divider input was 0.8 mV after the hop to the high band and
+    1.4 mV after the hop back (design review R21: ~10 mV), settling 375 and 358 ns to 0.1%.
+    The band switch crosses its lossy region (V_GS 0.4-0.9 V) in ns while the tank decays in
+    a fraction of one. No fix tried yet (a stronger MPD for the turn-off is the next step).
+11. **ss, 85 C, 1.08 V: the pump runs out** (`bswloop`, ct 0.6 V): MSH still leaks 2.1 uA with
+    g at VDD, the pump gives 6.4 uA, and bsg - ct sits at 1.270 V with g at VDD, so the loop is
+    open (no crossover). Tried: MSH 4u/2u (less leakage): still pump-limited (1.302 V, g at
+    VDD), and at ff, 85 C, 1.32 V g then hits 0 V (1.248 V, unregulated). Open, with item 6.
