@@ -16,6 +16,7 @@
 *   idd_ua      mean supply current
 *   rdy_ns      from bsw_on rising to bsw_rdy rising; rdy_vgs_mv, bsg - ct then
 *   rdy_off_ns  from bsw_on falling to bsw_rdy falling
+*   bsg_off_ns  from bsw_on falling to bsg - ct below 0.4 V (the band switch off)
 *   off_bsg_mv  v(bsg) 50 ns after bsw_on falls (mean over 1 ns, which removes the 9.8 GHz
 *               ripple coupled through the switch gate)
 *   and, for information: vgs_peak_mv (largest v(bsg) - v(ct) while on, gate-oxide check),
@@ -81,6 +82,7 @@ let half = v(vdd)[0] / 2
 meas tran trdy when v(rdy)=half rise=1
 meas tran trdyoff when v(rdy)=half fall=1
 meas tran vrdy find vgs at=trdy
+meas tran tbsgoff when vgs=0.4 fall=last
 let err = abs(vgs - bsgct)
 meas tran errend max err from=500n to=535n
 let errw = err * (time lt 535n)
@@ -96,6 +98,7 @@ let off_bsg_mv = offbsg * 1000
 let rdy_ns = (trdy - 20n) * 1e9
 let rdy_vgs_mv = vrdy * 1000
 let rdy_off_ns = (trdyoff - 540n) * 1e9
+let bsg_off_ns = (tbsgoff - 540n) * 1e9
 let vgs_peak_mv = vpeak * 1000
 let ishunt_ua = ish * 1e6
 let ipump_ua = (ish + isr) * 1e6
@@ -107,6 +110,7 @@ echo "idd_ua = $&idd_ua"
 echo "rdy_ns = $&rdy_ns"
 echo "rdy_vgs_mv = $&rdy_vgs_mv"
 echo "rdy_off_ns = $&rdy_off_ns"
+echo "bsg_off_ns = $&bsg_off_ns"
 echo "off_bsg_mv = $&off_bsg_mv"
 echo "vgs_peak_mv = $&vgs_peak_mv"
 echo "ishunt_ua = $&ishunt_ua"

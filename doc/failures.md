@@ -114,3 +114,8 @@ Each entry: what failed, in which run, its cause and its fix.
     g at VDD, the pump gives 6.4 uA, and bsg - ct sits at 1.270 V with g at VDD, so the loop is
     open (no crossover). Tried: MSH 4u/2u (less leakage): still pump-limited (1.302 V, g at
     VDD), and at ff, 85 C, 1.32 V g then hits 0 V (1.248 V, unregulated). Open, with item 6.
+12. **bsg - ct follows ct.** tb/blocks/bsw_drv.sp (tt, 1.2 V): 1218.7 mV at ct 0.60 V (with or
+    without the 9.8 GHz ripple) against 1200.6 mV at ct 0.53 V (`bswdc`): 0.26 V/V. Cause:
+    the reference mirror MSR (1u/2u) has its drain on x, which the loop holds at ct, so its
+    V_DS is not pinned. Where ct moves over the supply (tt: ~10 mV) this adds ~2.6 mV. No fix
+    tried yet: a cascode on MSR from a fixed bias.
