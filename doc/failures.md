@@ -119,3 +119,8 @@ Each entry: what failed, in which run, its cause and its fix.
     the reference mirror MSR (1u/2u) has its drain on x, which the loop holds at ct, so its
     V_DS is not pinned. Where ct moves over the supply (tt: ~10 mV) this adds ~2.6 mV. No fix
     tried yet: a cascode on MSR from a fixed bias.
+13. **The reference's mismatch moves bsg - ct by tens of mV.** `bswdc`, tt, 5 fixed-seed
+    samples: offset from 1.2 V -41.5 to +67.4 mV (sigma 39.9 mV), while the supply flatness
+    holds (0.28-0.31 mV) and settling spreads to 223-288 ns. Cause: MSR (1u/2u, weak
+    inversion) against the bias block's 10u/2u diode: ~6% current sigma. No row is set on the
+    offset; next: MSR of the diode's own finger and larger area.
