@@ -52,9 +52,10 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=sgate}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=ct}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {MNA/MNB, MPA/MPB: sgate = NAND(tail_hi, bsw_rdy). bsw_rdy (mirto_bsw_drv) rises once
-bsg - ct > 1.08 V, sensed against ct there (the first cut's NAND on bsg alone flipped near
-bsg = 0.8 V, before the band switch conducted); tail_hi falling turns MSW off at once (MPA).} 1540 -100 0 0 0.2 0.2 {}
+T {MNA/MNB, MPA/MPB: sgate = NAND(tail_hi, bsw_rdy). bsw_rdy (mirto_bsw_drv) rises once the
+drive's bi - ct > 1.08 V, sensed against ct there; bsg lags behind RG, at 0.85-1.02 V then
+(tb/bsw_dc.sp). The first cut's NAND on bsg alone flipped near bsg = 0.8 V, before the band
+switch conducted. tail_hi falling turns MSW off at once (MPA).} 1540 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=tail_hi}
