@@ -13,7 +13,8 @@
 * and supply_mv, the largest |bsg_ct(v) - bsg_ct(1.2)| (the +-3 mV budget: design review
 * R16, R22), offset_mv = bsg_ct(1.2) - 1200, settle_ns, the slowest of the three.
 * A measure that fails, or a drive not settled by 590 ns, prints an Error line.
-* Points: ~3 x 30 k (20 ps steps over 600 ns); ~80 s a run.
+* Points: ~40 k a run (three transients at 50 ps steps over 600 ns, >= 70 a pump period); ~47 s
+* a run (tt). CI: 3 corners + 5 mismatch samples at tt = 8 runs, ~0.32 M points.
 * A bench of signoff/mirto.toml (bswdc).
 
 .include ../build/xschem/mirto_bsw_drv.spice
@@ -48,7 +49,7 @@ let k = 0
 foreach v $vlist
   alterparam vdd = $v
   reset
-  tran 20p 600n 0 20p
+  tran 50p 600n 0 50p
   let vgs = v(bsg) - v(ct)
   let m = -1
   let tset = -1
