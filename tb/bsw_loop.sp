@@ -77,7 +77,7 @@ xacm avm 0 cap_cmim w=12u l=12u m=1
 xarf2 avm abi 0 rppd w=0.5u l=15u m=1 b=0
 xarg abi absg 0 rppd w=0.5u l=20u m=1 b=0
 xampd2 abi 0 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-xampd absg 0 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xampd absg 0 0 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
 * first stage, with the ct sense filter
 xarct act actf 0 rppd w=0.5u l=96u m=1 b=0
 xacct actf 0 cap_cmim w=8.2u l=8.2u m=1

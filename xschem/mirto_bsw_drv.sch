@@ -271,13 +271,15 @@ C {lab_pin.sym} 3220 -30 0 1 {name=lMPD2_d lab=bi}
 C {lab_pin.sym} 3180 0 0 0 {name=lMPD2_g lab=en_b}
 C {lab_pin.sym} 3220 30 0 1 {name=lMPD2_s lab=vss}
 C {lab_pin.sym} 3220 0 0 1 {name=lMPD2_b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MPD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MPD l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=lMPD_d lab=bsg}
 C {lab_pin.sym} 3480 0 0 0 {name=lMPD_g lab=en_b}
 C {lab_pin.sym} 3520 30 0 1 {name=lMPD_s lab=vss}
 C {lab_pin.sym} 3520 0 0 1 {name=lMPD_b lab=vss}
-T {Off: MPD 2u/0.45u holds bsg at vss (small drain
-so bsg keeps little capacitance to vss); MPD2
+T {Off: MPD 20u/0.45u empties bsg (~1 pF) in ~0.5 ns at the hop
+back, faster than the tank decays through a half-on band switch
+(tb/blocks/bsw_hop.sp, tt: least envelope 41 mV with 20u, 1.4 mV
+with 2u; R21), and holds it at vss; MPD2
 4u/0.45u empties bi, vm and vp through RF2, RF1.
 hv: drains reach 2 V.} 3140 60 0 0 0.2 0.2 {}
 

@@ -109,7 +109,12 @@ Each entry: what failed, in which run, its cause and its fix.
     least differential peak at the divider input was 0.8 mV after the hop to the high band and
     1.4 mV after the hop back (design review R21: ~10 mV), settling 375 and 358 ns to 0.1%.
     The band switch crosses its lossy region (V_GS 0.4-0.9 V) in ns while the tank decays in
-    a fraction of one. No fix tried yet (a stronger MPD for the turn-off is the next step).
+    a fraction of one. Fix for the hop back: MPD 2u -> 20u (bsg below ct + 0.4 V in 1.5 ns
+    instead of 4.8 ns, tb/blocks/bsw_drv.sp): least envelope 41 mV, settling 261 ns (same deck
+    with the high band held 400 ns). The hop up still falls to 0.8 mV while the pump lifts bsg
+    through that region: open. That run's bank-switch peak was 1.659 V (a2, 170 ps after the
+    hop to the high band, while the code flips; 1.636 V on b2 in the first run): above
+    1.65 V, at the code switching rather than the band switch.
 11. **ss, 85 C, 1.08 V: the pump runs out** (`bswloop`, ct 0.6 V): MSH still leaks 2.1 uA with
     g at VDD, the pump gives 6.4 uA, and bsg - ct sits at 1.270 V with g at VDD, so the loop is
     open (no crossover). Tried: MSH 4u/2u (less leakage): still pump-limited (1.302 V, g at
