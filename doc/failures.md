@@ -167,3 +167,74 @@ Each entry: what failed, in which run, its cause and its fix.
    the same run of the previous design crept 0.14% (less amplitude). A faster buffer bias (6 kohm)
    changed nothing; the tail loop's UGF 23 MHz settles in ~7 ns. Open: the short runs' 10 ns
    settle (mirto/vco.py) is short for the bank nodes.
+
+## Band-switch driver (mirto_bsw_drv) and the tail leg-2 gate
+
+31. **bsg - ct followed VDD.** First cut (one-stage amplifier M1-M4 driving the shunt MSH):
+   driver alone (tb/blocks deck, tt, ct 0.53 V) 1196.6 mV at 1.08 V and 1217.7 mV at 1.32 V;
+   `push`, tt: +20.6 mV (code 0) and +23.1 mV (code 15) from 1.08 to 1.32 V, high band 48 and
+   84 MHz/V. Cause: a DC loop gain of 13: the amplifier's output g had to move 0.27 V (MSH's
+   current rises 7 -> 25 uA with the pump's) against its VDD-referred balance. Fix: a second
+   stage (MQ) that keeps the first stage balanced; loop gain 470-970 (`bswloop`).
+32. **Miller slew at enable.** Two-stage, Miller cap 0.49 pF, o1 held at 0 while off (tt,
+   1.32 V, driver alone): o1 crawled up at 4.5 mV/ns, bsg - ct overshot to 1.69 V, settled at
+   398 ns. Fix: 0.34 pF, 10 uA first stage, L = 1u loads (mirror pole above 50 MHz), o1 held at
+   VDD while off, clamp MCL on o1.
+33. **x followed bi's ramp.** With CBP 0.6 pF across RREF (or RREF's body on bi) x rose with bi
+   before RREF's 1.2 V drop existed: the loop regulated early, bi sagged and crept (tt,
+   1.32 V: 1.094 V at 475 ns), and the ready tap fired 25 ns early, at bsg - ct = 0.28 V.
+   Fix: CBP 0.05 pF, RREF's body on vss.
+34. **Resistor load in the second stage.** MQ into 120 kOhm: 2.4 mV from 1.08 to 1.32 V at
+   ff, 85 C (driver alone, ct 0.40 V); `push` ff_hot 1154.6/1158.3/1161.0 mV (code 0).
+   Cause: MQ's current followed g (2-9 uA), so o1 left d1. Fix: a 10 uA sink (MQL) as
+   MQ's load: 0.6 mV there, 0.2 mV at tt.
+35. **Leg-2 gate sensed in the core without a reference.** An hv NMOS from bsg to ct against a
+   PMOS mirror and a weak NMOS load (DC sweep, kit models): switch point bsg - ct = 0.94 V at
+   tt, 0.74-0.77 V at ff, 85 C, and none at ss, -20 C up to 1.48 V (leg 2 never on).
+   Rejected. Fix: a comparator in the driver on a 90% tap of RREF (bsw_rdy, a new port).
+36. **ss, -20 C, 1.08 V: the pump runs out** (old and new driver alike). Driver alone: ct
+   0.75 V gives 1164 mV and ct 0.70 V 1213 mV, against 1229 mV at 1.32 V: g sits at VDD. The
+   doubler's flying node peaks at 2.055 V, and RF1 + RF2 (15.6 kOhm) drop 91 mV at 5.8 uA.
+   Tried: wider pump switches (6u, 10u: 1163.8 and 1147.7 mV, no gain); RF1, RF2 halved
+   (1234 mV at ct 0.70 V, but 6.7 mV ripple there, 5.4 mV at ff 1.32 V, 338 ns settling):
+   rejected. Open: a pump with more headroom at 1.08 V.
+37. **The off state had no operating point.** `push`, ss_cold, low band (driver off): code 0
+   and code 15 at 1.08 V: gmin and source stepping failed, ngspice fell back to a transient
+   operating point, and the runs read a dead first window (0.8 mV) and 8.48 GHz. Cause: with
+   the driver off, g (MSH's gate), the pump input vin and the flying nodes fa, fb were held by
+   no device (all off). Fix: MPG holds g at VDD, MPS always on (vin at VDD), MFA/MFB (hv PMOS,
+   gate vp) hold fa, fb at VDD while the ring is stopped; the failing deck then converges.
+38. **Settling misses the 150 ns target** (met within 300 ns). `bswdc` (schematic): 225 ns at
+   ff_hot, 264 ns at ss_cold (1.08 V), 234 ns at tt. Tried: filter caps CR, CM 0.49 -> 0.22 pF
+   (tt 1.32 V: 84 ns, but 247 ns at 1.08 V, where the pump's ramp is the limit); o1 held low at
+   enable (clean ramp, then o1 climbs at 10 mV/ns through the Miller cap: 290 mV overshoot, 295
+   ns); the clamp MCL on o1 (218 -> 178 ns at tt). Cause: the first stage's slew into the
+   Miller cap at the end of the ramp (SR/UGF is fixed by the weak-inversion pair) and bi's
+   approach with ~2 V of pump drive. Open.
+39. **bsw_rdy fires while bsg still lags.** `bswdc`: bsg - ct is 0.85-1.02 V when bsw_rdy rises
+   (it senses bi, and bsg follows through RG, ~10 ns). Better than the first cut's ~0.3 V but
+   short of the 1.08 V tap. Open: sense on a replica of RG's delay.
+40. **Hops through a half-on band switch** (tb/blocks/bsw_hop.sp, tt, PWL control word): the
+    least differential peak at the divider input was 0.8 mV after the hop to the high band and
+    1.4 mV after the hop back (design review R21: ~10 mV), settling 375 and 358 ns to 0.1%.
+    The band switch crosses its lossy region (V_GS 0.4-0.9 V) in ns while the tank decays in
+    a fraction of one. Fix for the hop back: MPD 2u -> 20u (bsg below ct + 0.4 V in 1.5 ns
+    instead of 4.8 ns, tb/blocks/bsw_drv.sp): least envelope 41 mV, settling 261 ns (same deck
+    with the high band held 400 ns). The hop up still falls to 0.8 mV while the pump lifts bsg
+    through that region: open. That run's bank-switch peak was 1.659 V (a2, 170 ps after the
+    hop to the high band, while the code flips; 1.636 V on b2 in the first run): above
+    1.65 V, at the code switching rather than the band switch.
+41. **ss, 85 C, 1.08 V: the pump runs out** (`bswloop`, ct 0.6 V): MSH still leaks 2.1 uA with
+    g at VDD, the pump gives 6.4 uA, and bsg - ct sits at 1.270 V with g at VDD, so the loop is
+    open (no crossover). Tried: MSH 4u/2u (less leakage): still pump-limited (1.302 V, g at
+    VDD), and at ff, 85 C, 1.32 V g then hits 0 V (1.248 V, unregulated). Open, with item 6.
+42. **bsg - ct follows ct.** tb/blocks/bsw_drv.sp (tt, 1.2 V): 1218.7 mV at ct 0.60 V (with or
+    without the 9.8 GHz ripple) against 1200.6 mV at ct 0.53 V (`bswdc`): 0.26 V/V. Cause:
+    the reference mirror MSR (1u/2u) has its drain on x, which the loop holds at ct, so its
+    V_DS is not pinned. Where ct moves over the supply (tt: ~10 mV) this adds ~2.6 mV. No fix
+    tried yet: a cascode on MSR from a fixed bias.
+43. **The reference's mismatch moves bsg - ct by tens of mV.** `bswdc`, tt, 5 fixed-seed
+    samples: offset from 1.2 V -41.5 to +67.4 mV (sigma 39.9 mV), while the supply flatness
+    holds (0.28-0.31 mV) and settling spreads to 223-288 ns. Cause: MSR (1u/2u, weak
+    inversion) against the bias block's 10u/2u diode: ~6% current sigma. No row is set on the
+    offset; next: MSR of the diode's own finger and larger area.
