@@ -38,35 +38,31 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtg}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=d2}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {MSW: series switch of leg 2, 300u/0.13u: ~8 ohm at Vsg = 1.2 V, 40 mV of the tail's headroom at 5 mA.
-On only when sgate = 0, i.e. tail_hi = 1 and the band-switch drive is up (NAND below), so that leg 2
-never drives the low-band tank while the band switch is still open: a low-to-high hop would otherwise
-over-volt the off bank switches (doc/design_review.rst, second review, case 1)} 1240 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSW l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MSW: leg-2 switch, 1000u/0.13u: its gate goes only to 0 V, so V_SG ~0.7 V; 300u dropped ~0.2 V at 5 mA and left MT2
+0.3 V of V_DS at 1.08 V (tail moved 2.1%, tail bench, tt). On only when sgate = 0 (NAND below)} 1240 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSW l=0.13u w=1000u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=sgate}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=ct}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {MNA/MNB, MPA/MPB: sgate = NAND(tail_hi, bsw_rdy). bsw_rdy (mirto_bsw_drv) rises once the
-drive's bi - ct > 1.08 V, sensed against ct there; bsg lags behind RG, at 0.85-1.02 V then
-(tb/bsw_dc.sp). The first cut's NAND on bsg alone flipped near bsg = 0.8 V, before the band
-switch conducted. tail_hi falling turns MSW off at once (MPA).} 1540 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MNA/MNB, MPA/MPB 12u/0.13u: sgate = NAND(tail_hi, bsw_rdy), bsw_rdy sensed against ct in mirto_bsw_drv;
+sized for ~1.3 pF of MSW gate: tail_hi falling turns MSW off within ~2 ns (MPA)} 1540 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPA l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=tail_hi}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=sgate}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPB l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=bsw_rdy}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=sgate}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNA l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l111 lab=sgate}
 C {lab_pin.sym} 2080 0 0 0 {name=l112 lab=tail_hi}
 C {lab_pin.sym} 2120 30 0 1 {name=l113 lab=xn}
 C {lab_pin.sym} 2120 0 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNB l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l115 lab=xn}
 C {lab_pin.sym} 2380 0 0 0 {name=l116 lab=bsw_rdy}
 C {lab_pin.sym} 2420 30 0 1 {name=l117 lab=vss}
