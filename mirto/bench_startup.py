@@ -45,7 +45,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)   # empty outside mismatch samples
     steady = vco.oscillate(header, netlist, 1, CODE, VTUNE, folder / "steady", tmax=whole.STEP)
     print(f"steady_mv = {steady.swing_v * 1e3:.2f}")
     run = folder / "whole"
