@@ -178,13 +178,19 @@ first build's waveforms. Figures below name their run.
      - fatal
      - A level-detecting ``mirto_por`` with its threshold near 0.75 V at tt, hysteresis and a
        delay of its own; a dip below it resets.
-     - @R14@
+     - ``por`` bench (``tb/por.sp``) at every corner: ramps of 100 ns, 10 us, 1 ms and two dips;
+       project rows ``por_delay``, ``por_release_vdd``, ``por_dip_resets``, ``por_idle``,
+       ``por_threshold_floor`` (CI 2026-12-25: release at 0.666-0.859 V, met); the whole-circuit
+       runs at ss_cold 1.08 V (``osc``: divides). A miss at a resistor crossing is listed
+       (doc/crossings.md).
    * - R15
      - A pinned reference with the 0.5 um tail still rises 2.5-5.3% over 1.08-1.32 V; no room
        for a cascode.
      - serious
      - Replica-regulated tail gate with a reference that does not follow VDD.
-     - @R15@
+     - ``tail`` and ``tailmm`` (project rows ``tail_current_move``, ``tail_current_move_mismatch``:
+       1.43% at ss_cold, pending), ``tailloop`` (``tail_loop_phase_margin``, ``tail_start_settle``,
+       ``tail_start_overshoot``: 89.8-93.4 deg, 58-62 ns, met); pushing rows (low band met).
    * - R16
      - bsg - ct at +-30 mV moves the 700 um switch's Ron enough for 8-11 MHz/V.
      - serious
@@ -221,7 +227,9 @@ first build's waveforms. Figures below name their run.
      - Hop back to the low band: the half-on band switch spoils the inner turn's Q and the
        envelope at the divider input fell to ~10 mV for a few ns.
      - minor
-     - @R21fix@
+     - The band-switch gate's pull-down widened (MPD 2u to 20u): bsg falls below ct + 0.4 V in
+       1.5 ns. On the hop back the least envelope is now 34.5 mV (hop, tt, CI 2026-12-25); the hop
+       up still falls to 3.0 mV while the pump lifts bsg (open).
      - ``hop`` prints each hop's settling time (to 0.1%) and least envelope
        (``settle_high_ns``, ``settle_low_ns``, ``least_high_mv``, ``least_low_mv``).
    * - R22
@@ -229,4 +237,6 @@ first build's waveforms. Figures below name their run.
        and f rose 44-54 MHz/V in the high band.
      - serious
      - bsg - ct within +-3 mV over the supply range; the band-switch reference mirror pinned.
-     - @R22@
+     - ``bswdc`` (project rows ``bsw_drive_supply`` <= 3 mV at every corner and over 5 mismatch
+       samples: 0.35 mV worst, met; ``bsw_drive_settle``); ``push`` prints bsg - ct at each
+       supply (within 0.9 mV); the pushing-share table doc/pushing.md.

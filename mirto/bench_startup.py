@@ -1,9 +1,10 @@
 """Bench `startup`: high-band start-up time of the whole MIRTO circuit (command bench).
 
 At the corner (its supply and temperature, `at` points included), for code 15 and Vtune 0.15 V:
-  1. a settled short run of mirto_analog (mirto.vco) gives the steady differential amplitude at
-     the divider input, made by this bench at this point and at the whole run's largest step,
-     so that both see the same integration (design review R17, R19);
+  1. a settled short run of mirto_analog (mirto.vco, 80 points a period) gives the steady
+     differential amplitude at the divider input, made by this bench at this point (design
+     review R17, R19); at the whole run's 8 ps step gear reads the carrier ~1.6% low, which put
+     the code-15 run at ss, -20 C below the 4.3 GHz guard;
   2. the whole circuit (mirto.whole) from a VDD ramp: band 1 and trim 15 on the pins from the
      ramp's end, en rising at T_EN, which writes code 15 for the high band and turns the core,
      its tail and the band-switch boost on; the only kick is noise across the tank for the
@@ -46,7 +47,7 @@ def main():
     netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)   # empty outside mismatch samples
-    steady = vco.oscillate(header, netlist, 1, CODE, VTUNE, folder / "steady", tmax=whole.STEP)
+    steady = vco.oscillate(header, netlist, 1, CODE, VTUNE, folder / "steady")
     print(f"steady_mv = {steady.swing_v * 1e3:.2f}")
     run = folder / "whole"
     run.mkdir(exist_ok=True)

@@ -142,8 +142,11 @@ vsw sws 0 dc {{vdd}}
 rsw sws swon 1k
 vswb swbs 0 dc 0
 rswb swbs swoff 1k
+* the band-switch driver's ready flag, up (high band, drive settled): leg 2 conducts
+vrdy rdys 0 dc {{vdd}}
+rrdy rdys bsw_rdy 1k
 * code 8: sw3 on, the others off
-xcore vddc 0 p n ct t1 t2 vtg tail_hi vtunes swon swoff swoff swoff swoff swon swon swon bsg mirto_core
+xcore vddc 0 p n ct t1 t2 vtg tail_hi vtunes swon swoff swoff swoff swoff swon swon swon bsg bsw_rdy mirto_core
 xcoil p n ct t1 t2 mirto_coil
 vvt vtunes 0 dc {VTUNE}
 vbo bo 0 dc 1.2

@@ -24,9 +24,9 @@ C {iopin.sym} -400 60 0 0 {name=p17 lab=swb1}
 C {iopin.sym} -400 90 0 0 {name=p18 lab=swb0}
 C {iopin.sym} -400 120 0 0 {name=p19 lab=bsg}
 C {iopin.sym} -400 150 0 0 {name=p20 lab=bsw_rdy}
-T {MT1: tail leg 1, 250u/0.5u: 50 x the bias block's regulated 5u/0.5u replica unit at 53 uA = 2.6 mA (low band;
-280u gave 1.663 V on an off bank switch at ff_hot, 1.32 V); vtg is replica-regulated, so the leg copies the unit at its own V_DS} 40 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=0.5u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MT1: tail leg 1, 220u/0.5u: 44 x the bias block's regulated 5u/0.5u unit at 53 uA = 2.3 mA (low band); 250u put an off
+bank switch at 1.672 V at ff_hot, -20 C, 1.32 V (swing, CI 2026-12-25), 280u 1.663 V at 85 C} 40 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=0.5u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vtg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ct}

@@ -26,48 +26,80 @@ follow the supply.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves netlisted, estimated wire loads; no
-layout exists yet) or from the coil's lumped model, simulated in ngspice 45 on this machine with
-`signoff sim signoff/mirto.toml BENCH --corner tt` on 2026-12-24 (the typical corner, 1.2 V,
-27 °C, unless the row names another point). The whole of CI (`signoff run`, every corner) is
-recorded under "CI" below. Nothing here is from an extracted layout.
+Figures from the whole CI run of 2026-12-25 (`.ci/run` in a fresh clone on this machine,
+`signoff run signoff/mirto.toml`, every corner: tt 1.2 V 27 °C, ss_cold 1.08 V −20 °C, ff_hot
+1.32 V 85 °C, with each row's `at` points), all from the schematic (xschem leaves netlisted
+with estimated wire loads) or from the coil's lumped model. No layout exists yet, so nothing
+here is from an extracted layout. Every 85 °C run now completes: each deck and command bench
+gives the varactors' well diode the linear temperature update (`altermod
+@...xcv1:dsubw[tlevc]=1`, doc/failures.md 8). Rows marked pending stand in `signoff/pending`
+with their reasons.
 
-| row (limit) | figure | source | status |
-|---|---|---|---|
-| coil Q, all turns, 3.86 GHz (9.7–10.3) | 10.00 (L 2.05 nH) | coil model, `coil` | met |
-| coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 (L 1.08 nH) | coil model, `coil` | met |
-| main function, low band after the hop (3.76–3.86 GHz) | 3.8367 GHz (code 6) | whole circuit with its logic, `hop` | met |
-| main function, high band after the hop (4.8–4.967 GHz) | 4.8557 GHz (code 8) | whole circuit with its logic, `hop` | met |
-| bank-switch node over the hop run (≤ 1.65 V, own row) | 1.549 V with the hop before the low band ran; 1.722 V in CI (hop 580 ns after en) | `hop` | pending |
-| divider ratio, high band, code 8 (1.99–2.01) | 2.0000 at tt (CI run); 1.0000 at ss_cold | whole circuit, `osc` | met at tt; pending |
-| divider ratio, low band, code 8 (1.99–2.01) | 2.0000 at tt (CI run, window 720 ns after en; 1.18 with the first window, doc/failures.md 10); 1.0001 at ss_cold | whole circuit, `osc` | met at tt; pending |
-| coverage after trim, low band, −20 °C, 1.08 / 1.32 V | 3.656–3.940 / 3.647–3.923 GHz | schematic, `cover` | met at −20 °C |
-| coverage after trim, high band, −20 °C, 1.08 / 1.32 V | 4.651–5.083 / 4.670–5.089 GHz | schematic, `cover` | met at −20 °C |
-| coverage at 85 °C | no figure: the kit's varactor stops ngspice above ~60 °C (doc/failures.md 8) | — | pending |
-| start-up t90, high band, code 15, Vtune 0.15 V, −20 °C (≤ 1000 ns) | 782 ns; final 401 mV at 4.467 GHz | whole circuit, seeded noise kick, `startup` | met at −20 °C |
-| pushing, low band (≤ 25 MHz/V) | 58.9 MHz/V | schematic, `push` | pending |
-| pushing, high band (≤ 25 MHz/V) | 84.2 MHz/V | schematic, `push` | pending |
-| swing at the divider input, −20 °C (≥ 300 mV) | low 498 mV, high 402 mV | schematic, `swing` | met at −20 °C |
-| supply power, high band (≤ 16 mW) | 11.54 mW (low band 5.75 mW) | schematic, `power` | met |
-| band-switch regulator phase margin, −20 / 85 °C (≥ 45°, own row) | 73.7° / 73.7° | `bswloop` (regulator copy for AC) | met |
-| phase noise, model agreement | not built yet | — | pending |
+| row (limit) | figure, worst over the corners and `at` points | status |
+|---|---|---|
+| coil Q, all turns, 3.86 GHz (9.7–10.3) | 10.00 (coil model) | met |
+| coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 (coil model) | met |
+| coverage after trim, low band, bottom / top (≤ 3.76 / ≥ 3.86 GHz) | 3.686 / 3.936 GHz (ss_cold, 85 °C, 1.32 V / −20 °C, 1.08 V) | met at every corner and point |
+| coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 GHz (ss_cold 85 °C 1.32 V / tt 85 °C 1.08 V) | met at every corner and point |
+| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | @STARTUP@ | pending |
+| pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V (ss_cold); 13.2 tt, 11.4 ff_hot | met (stretch missed) |
+| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V (ss_cold); 49.3 tt, 43.7 ff_hot (code 0) | pending |
+| swing at the divider input, low / high (≥ 300 mV) | 485 / 396 mV (ff_hot, 85 °C) | met at every corner and point |
+| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (tt, sample 4) | met |
+| supply power, tt (≤ 16 mW) | 12.21 mW (high band; low band 6.00 mW) | met |
+| main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | met |
+| divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 (ss_cold) | met |
+| off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.672 V (ff_hot, −20 °C) | pending |
+| bank-switch node over the hop (≤ 1.65 V, own row) | 1.585 V (tt) | met |
+| band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV (ff_hot); 0.31 mV over the samples | met |
+| band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns (ss_cold) | met |
+| band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | 80.5–90.6°, 0 rings; no figure at ss_cold 85 °C (loop open) | pending |
+| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.43 % (ss_cold, high band); samples 1.10–1.44 % | pending |
+| tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % (worst corner; rerun after CI: the CI run's deck lacked the new bsw_rdy port) | met |
+| POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | met at every corner |
+| divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | met at every corner |
+| phase noise, model agreement; logic bench, reset test, flow | not built yet | pending |
 
-Simulation cost (this machine, one thread a run): short static-code runs ≈ 9,000 points in 9 s
-(≈ 1 ms a point); a whole-circuit run with the logic in d_cosim ≈ 3 ms a point (`hop`: 614,540
-points in 31 min; `startup` with its noise kick: 608,380 points in about 30 min; `osc`: about
-250,000 points). The power-on reset holds the logic for about 0.8 µs of every whole-circuit run.
+Each hop's settling time and least envelope (hop bench, tt, CI 2026-12-25): to the high band 176.5 ns to 0.1 % with a least envelope of 3.0 mV (the envelope nearly dies while the pump lifts bsg through the band switch's lossy region); back to the low band 31.2 ns with a least envelope of 34.5 mV (the first build: ~10 mV, R21).
+The hop runs at 8 ps steps (gear's own step while oscillating is ~3.7 ps); its integration
+error comes from `make hop-halving`, not yet run. The pushing shares are in doc/pushing.md.
 
 ### CI
 
-One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-24: build, 106 tests
-passed, then `signoff run signoff/mirto.toml`: spec 2157 s, faults 86 s, about 42 minutes in
-all. Verdict then: SIGNOFF FAIL, because `signoff/pending` did not yet list the failing rows;
-the pending list was then written from that run's report (its figures are deterministic: fixed
-seeds), so the next CI run is expected to end SIGNOFF OPEN. That second run was not made in
-this session. Figures of that CI run (schematic): main function at tt 3.8271 and 4.8674 GHz (met),
-power 11.33 mW (met), coil Q 10.00 and 5.80 (met), divider ratio 2.0000 in both bands at tt;
-the rest, with their reasons, stand in `signoff/pending`. Every run at 85 °C stops on the kit's
-varactor model (doc/failures.md 8), so no row is judged at 85 °C yet.
+One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25: build and 144
+tests, then `signoff run signoff/mirto.toml`: spec 3929 s, faults 310 s, about 72 min in all
+(other runs of this project's were running beside it for part of that time). Verdict then:
+SIGNOFF FAIL, on three counts that were then mended: the start-up bench stopped at once on an
+empty seed variable (fixed; its six points were then rerun outside CI, above), the tail loop
+bench's deck lacked the core's new port bsw_rdy (fixed; rerun at the three corners, met), and
+the pending list still held rows that had come to pass; the pending list was then written from
+that run's report (fixed seeds: its figures are deterministic). The landing run is expected to
+end SIGNOFF OPEN. Points and run times of that run (`scripts/ci_record.py`; "points" counts
+every ngspice run under the bench, trims and the band-switch driver's settling runs included):
+
+| bench | runs | points | longest run (min) | CPU (min) |
+|---|---|---|---|---|
+| hop | 1 | 689,508 | 65.9 | 65.9 |
+| osc | 3 | 1,412,155 | 54.8 | 161.4 |
+| cover | 12 | 2,433,561 | 11.3 | 113.1 |
+| push | 3 | 755,295 | 15.7 | 36.7 |
+| swing | 11 | 789,764 | 4.6 | 34.3 |
+| tail | 3 | 364,119 | 6.2 | 15.1 |
+| tailmm | 5 | 338,533 | 2.2 | 10.8 |
+| bswloop | 6 | 333,851 | 1.6 | 9.0 |
+| bswdc | 8 | 322,872 | 0.8 | 6.0 |
+| div | 3 | 163,296 | 0.3 | 0.7 |
+| por | 3 | 38,167 | 1.0 | 2.7 |
+| power | 1 | 30,740 | 1.3 | 1.3 |
+| coil | 1 | 602 | 0.0 | 0.0 |
+| startup | 6 | (stopped at once in that run; ~320 k points each when run) | | |
+| tailloop | 3 | (stopped at once in that run; ~4.5 k points each) | | |
+| all | | 7.67 M | | 457 |
+
+That is 2.5 times the plan's 3 M points and over its 30 minutes (pending `ci_time`). The
+whole-circuit runs dominate: gear with reltol 1e-4 takes ~3.7 ps steps while the carrier and
+the divider run (the 8 ps bound rarely acts), at ~3-5 ms a point. The longest runs now start
+first (bench order in signoff/mirto.toml).
 
 ## Trim procedure (production)
 
@@ -98,20 +130,28 @@ off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
     make main     # builds everything, then runs the whole circuit at the typical corner
     make check    # builds everything, runs the tests, then `signoff run` on every configuration
 
-`make main` runs the `hop` bench (power-up, both bands trimmed and written through the
-logic, a hop to the high band and back: both bands' frequencies), then `swing` (differential
-peak at the divider input, both bands) and `power` (the macro's supply power), all at tt. `make check` is
-what CI runs (`.ci/run`); it prints `signoff/pending` at the end.
+`make main` runs three benches at tt side by side and says when each starts and ends: `hop`
+(power-up, both bands trimmed and written through the logic, a hop to the high band and back:
+both bands' frequencies, each hop's settling time and least envelope), `swing` (differential
+peak at the divider input, both bands) and `power` (the macro's supply power). The hop is the
+longest (about 25 min on an idle machine: its whole-circuit run is ~430 k points at ~3 ms a
+point), so `make main` does not yet finish within 15 minutes. `make check` is what CI runs
+(`.ci/run`); it prints `signoff/pending` at the end.
+
+Outside CI: `make hop-halving` (the hop at half its step, for its integration error),
+`make push-shares CORNER=tt` (the pushing-share table, doc/pushing.md) and `make crossings`
+(each block's shortest bench at the crossings, doc/crossings.md).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `xschem/*.sch` | the leaf cells, one a file: `mirto_core`, `mirto_bias`, `mirto_buf`, `mirto_bsw_drv`, `mirto_por`, `mirto_drv` |
+| `xschem/*.sch` | the leaf cells, one a file: `mirto_core`, `mirto_bias`, `mirto_buf`, `mirto_bsw_drv`, `mirto_por` (typed out by `xschem/mirto_por.py`), `mirto_drv` |
 | `spice/` | the levels above them: `mirto_analog.spice`, `mirto.spice` (top), and the coil model `mirto_coil.spice` |
 | `rtl/` | `mirto_ctrl.sv` (the control logic), its Yosys script and make rules |
-| `tb/` | benches: `coil.sp`, `osc.sp`, `startup.sp`, the bench load `cml_div2.spice`; `tb/blocks/` block decks |
-| `mirto/` | Python: measurements (`wave`, `coil`, `tank`, `trim`, `startup`), short runs (`vco`) and the command benches (`bench_*`) |
+| `tb/` | plain-deck benches: `coil.sp`, `osc.sp`, `por.sp`, `div.sp`, `bsw_loop.sp`, `bsw_dc.sp`, the bench load `cml_div2.spice`; `tb/blocks/` block decks; `tb/crossings/` the crossings configuration |
+| `mirto/` | Python: measurements (`wave`, `coil`, `tank`, `trim`, `startup`), short runs (`vco`), whole-circuit decks (`whole`), the command benches (`bench_*`: cover, short, startup, hop, tail) and the pushing-share diagnostic (`push_shares`) |
 | `tests/` | pytest tests of the measurements; inputs in `tests/cases/` |
 | `signoff/` | `mirto.toml` (every row), `mirto.limits.toml` (locked copy), `pending` |
-| `doc/` | `design_review.rst`, `failures.md` |
+| `doc/` | `design_review.rst`, `failures.md`, `pushing.md` (pushing shares), `crossings.md` |
+| `scripts/` | `ng` (one deck with the kit), `ci_record.py` (points and run times of each bench of a signoff run) |

@@ -36,10 +36,14 @@ Each entry: what failed, in which run, its cause and its fix.
 8. **Every run with the varactors stops at 60 °C and above.** `cover`, `swing` (85 °C points):
    "Timestep too small; initial timepoint: trouble with ...xcv1:dsubw". Reproduced with one
    `sg13_hv_svaricap` alone and sine drives (tt models): 27 and 50 °C run, 60, 70, 80 and
-   84 °C stop at the first time point. Cause (read from the kit's model file, not proven): the
-   varicap's well-to-substrate diode `dsubw` has vj = 0.1 V, which ngspice's temperature update
-   drives to zero near 60 °C. The kit model is not the project's to edit; the rows at 85 °C and
-   at the ff_hot corner stay pending with this reason until a workaround is found.
+   84 °C stop at the first time point. Cause: the varicap's well-to-substrate diode `dsubw` has
+   vj = 0.1 V, which ngspice's default temperature update drives through zero near 55 °C. Fix
+   (the kit file stays unedited): every deck and command bench gives each varactor's `dsubw`
+   the linear update, `altermod @<path>.xcore.xcv1:dsubw[tlevc]=1` (and xcv2) before `run`
+   (`mirto.vco.varactor_update`, tb/osc.sp, the whole-circuit decks of `mirto.whole`, the tail
+   bench); with tlevc = 1 its junction potential and capacitance, which load only vtune, keep
+   their 27 °C values. Every 85 °C run of the CI run of 2026-12-25 completed (cover at ff_hot
+   85 °C: 3.672-5.067 GHz, met).
 9. **Pushing 54-84 MHz/V at tt** (`push`, schematic, codes 0 and 15, Vtune 0.6 V), against 25.
    One run pair (low band, code 0, schematic, tt, 1.08 and 1.32 V): 3938.4 and 3925.2 MHz,
    55 MHz/V; the macro's current rose 4.29 to 5.14 mA (+20%) and the tank's amplitude 0.853 to
@@ -54,10 +58,12 @@ Each entry: what failed, in which run, its cause and its fix.
     grew; the window at en + 420 ns caught the pull-in. Fix: the band changes 800 ns after en;
     the hop bench waits 580 ns in the low band before hopping.
 11. **The hop still over-volts the bank switches** (`hop`, tt, CI): 1.722 V against 1.65 V once the
-    low band runs before the hop. The leg-2 series switch's NAND flips near bsg = 0.8 V, while the
-    band switch only conducts near ct + 0.9 V. Open; next: take the NAND's bsg input against ct.
+    low band runs before the hop. The leg-2 series switch's NAND flipped near bsg = 0.8 V, while the
+    band switch only conducts near ct + 0.9 V. Fix: the NAND takes bsw_rdy, which mirto_bsw_drv
+    raises once its drive, sensed against ct, is near its final value (entry 35): 1.585 V over the
+    hop (CI 2026-12-25, tt, met).
 12. **The divider load does not divide at ss, -20 °C** (`osc`, ss_cold: ratio 1.000 in both bands).
-    Not yet analysed; the bench load's latch gain at the slow corner is the first suspect.
+    Cause and fix in entry 18: it divides at every corner (CI 2026-12-25: osc 2.0000 / 2.0001).
 
 ## Power-on reset (mirto_por)
 
@@ -238,3 +244,24 @@ Each entry: what failed, in which run, its cause and its fix.
     holds (0.28-0.31 mV) and settling spreads to 223-288 ns. Cause: MSR (1u/2u, weak
     inversion) against the bias block's 10u/2u diode: ~6% current sigma. No row is set on the
     offset; next: MSR of the diode's own finger and larger area.
+
+## Whole circuit and benches
+
+44. **The leg-2 switch ate the high band's tail headroom** (`tail`, tt: high band 2.15% over
+    1.08-1.32 V, 7.62 to 7.79 mA). MSW's gate goes only to 0 V, so its V_SG is ~0.7 V and the
+    300u device dropped ~0.2 V at 5 mA, leaving MT2 ~0.3 V of V_DS at 1.08 V. Fix: MSW 1000u
+    (NAND devices 12u for its gate): 0.96% at tt, 1.43% at ss_cold (`tail`, CI 2026-12-25), still
+    over 1% there (pending). Pushing at tt, code 15: 41.1 -> 30.6 MHz/V; code 0: 47.6 -> 49.3.
+45. **An off bank switch at 1.672 V at ff_hot, -20 C** (`swing`, CI 2026-12-25, low band, code 0,
+    1.32 V; 1.642 V at 85 C). MT1 had been cut to 250u for the hot point (entry 28); the cold
+    point swings more. Open (pending); next: MT1 ~230u.
+46. **The start-up reference ran below the band gap** (`startup`, ss_cold, -20 C, a run outside
+    CI). The settled short run at code 15, Vtune 0.15 V was run at the whole run's 8 ps step, so
+    that both saw the same integration: gear then read 4.288 GHz, ~1.6% low (step tests on the
+    short run at tt: 4.4595 GHz at 2.2 ps, 4.4294 at gear's own ~5 ps, 4.3856 at 8 ps; trapezoidal
+    at 4 ps 4.4608), below the 4.3 GHz wrong-band guard. Fix: the reference at 80 points a
+    period (mirto.bench_startup).
+47. **Two bench faults in the CI run of 2026-12-25**: the start-up bench read an empty
+    SIGNOFF_SEED as a number and stopped at once at every point, and the tail loop bench's deck
+    still instantiated mirto_core without its new bsw_rdy port. Both mended; tailloop then met
+    at the three corners (89.8-93.4 deg, 58-62 ns, <= 2.5%).
