@@ -44,12 +44,12 @@ with their reasons.
 | start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | @STARTUP@ | pending |
 | pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V (ss_cold); 13.2 tt, 11.4 ff_hot | met (stretch missed) |
 | pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V (ss_cold); 49.3 tt, 43.7 ff_hot (code 0) | pending |
-| swing at the divider input, low / high (≥ 300 mV) | 485 / 396 mV (ff_hot, 85 °C) | met at every corner and point |
+| swing at the divider input, low / high (≥ 300 mV) | 485 / 396 mV (ff_hot, 85 °C); 458 / 384 mV after the 220u change | met at every corner and point |
 | swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (tt, sample 4) | met |
 | supply power, tt (≤ 16 mW) | 12.21 mW (high band; low band 6.00 mW) | met |
 | main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | met |
 | divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 (ss_cold) | met |
-| off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.672 V (ff_hot, −20 °C) | pending |
+| off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.647 V (ff_hot, −20 °C), `swing` rerun at the three corners after tail leg 1 went 250u → 220u; 1.672 V in the CI run | met |
 | bank-switch node over the hop (≤ 1.65 V, own row) | 1.585 V (tt) | met |
 | band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV (ff_hot); 0.31 mV over the samples | met |
 | band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns (ss_cold) | met |

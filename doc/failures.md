@@ -254,7 +254,8 @@ Each entry: what failed, in which run, its cause and its fix.
     over 1% there (pending). Pushing at tt, code 15: 41.1 -> 30.6 MHz/V; code 0: 47.6 -> 49.3.
 45. **An off bank switch at 1.672 V at ff_hot, -20 C** (`swing`, CI 2026-12-25, low band, code 0,
     1.32 V; 1.642 V at 85 C). MT1 had been cut to 250u for the hot point (entry 28); the cold
-    point swings more. Open (pending); next: MT1 ~230u.
+    point swings more. Fix: MT1 220u (2.3 mA): 1.647 V worst (`swing` at the three corners,
+    both temperatures; low band 458 mV least at the divider input).
 46. **The start-up reference ran below the band gap** (`startup`, ss_cold, -20 C, a run outside
     CI). The settled short run at code 15, Vtune 0.15 V was run at the whole run's 8 ps step, so
     that both saw the same integration: gear then read 4.288 GHz, ~1.6% low (step tests on the
