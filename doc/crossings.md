@@ -28,7 +28,8 @@ Bench `por` (tb/por.sp) and `div` (tb/div.sp), run with each crossing's models.
 ## Core, tail, buffer and band-switch drive
 
 Runs of `make crossings`'s benches (`signoff sim tb/crossings/mirto_crossings.toml BENCH
---corner POINT`), 2026-12-25, schematic. The `tail` bench sweeps 1.08, 1.2 and 1.32 V itself and
+--corner POINT`), 2026-12-25, schematic, with tail leg 1 at 250u (the design of the CI run of
+that day; it is 220u now, which lowers the low band's swing and V_DG by ~7%: not rerun). The `tail` bench sweeps 1.08, 1.2 and 1.32 V itself and
 `bswdc` runs the driver at 1.08, 1.2 and 1.32 V, so a crossing's supply matters only to `power`
 and `swing`.
 
