@@ -41,12 +41,12 @@ with their reasons.
 | coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 (coil model) | met |
 | coverage after trim, low band, bottom / top (≤ 3.76 / ≥ 3.86 GHz) | 3.686 / 3.936 GHz (ss_cold, 85 °C, 1.32 V / −20 °C, 1.08 V) | met at every corner and point |
 | coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 GHz (ss_cold 85 °C 1.32 V / tt 85 °C 1.08 V) | met at every corner and point |
-| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | @STARTUP@ | pending |
+| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | 127 ns at ss_cold, 85 °C (final 456.0 mV against the settled short run's 455.4 mV, 4.338 GHz; `startup` rerun outside CI with the mended bench, 582 k points); the other five points did not finish within `signoff sim`'s 40 min limit beside other runs, and the CI run of 2026-12-25 gave no figure (a bench fault, doc/failures.md 47) | met where measured; judged in the landing run |
 | pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V (ss_cold); 13.2 tt, 11.4 ff_hot | met (stretch missed) |
 | pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V (ss_cold); 49.3 tt, 43.7 ff_hot (code 0) | pending |
 | swing at the divider input, low / high (≥ 300 mV) | 485 / 396 mV (ff_hot, 85 °C); 458 / 384 mV after the 220u change | met at every corner and point |
 | swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (tt, sample 4) | met |
-| supply power, tt (≤ 16 mW) | 12.21 mW (high band; low band 6.00 mW) | met |
+| supply power, tt (≤ 16 mW) | 12.21 mW (high band; low band 6.00 mW); 11.81 mW after the 220u change (`power` rerun) | met |
 | main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | met |
 | divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 (ss_cold) | met |
 | off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.647 V (ff_hot, −20 °C), `swing` rerun at the three corners after tail leg 1 went 250u → 220u; 1.672 V in the CI run | met |
@@ -54,7 +54,7 @@ with their reasons.
 | band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV (ff_hot); 0.31 mV over the samples | met |
 | band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns (ss_cold) | met |
 | band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | 80.5–90.6°, 0 rings; no figure at ss_cold 85 °C (loop open) | pending |
-| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.43 % (ss_cold, high band); samples 1.10–1.44 % | pending |
+| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.43 % (ss_cold, high band; 1.48 % after the 220u change); samples 1.10–1.44 % | pending |
 | tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % (worst corner; rerun after CI: the CI run's deck lacked the new bsw_rdy port) | met |
 | POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | met at every corner |
 | divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | met at every corner |
