@@ -74,7 +74,10 @@ empty seed variable (fixed; its six points were then rerun outside CI, above), t
 bench's deck lacked the core's new port bsw_rdy (fixed; rerun at the three corners, met), and
 the pending list still held rows that had come to pass; the pending list was then written from
 that run's report (fixed seeds: its figures are deterministic). The landing run is expected to
-end SIGNOFF OPEN. Points and run times of that run (`scripts/ci_record.py`; "points" counts
+end SIGNOFF OPEN. These times are from that run, of commit b864cc6, before the
+mends above (tail leg 1 at 250u, start-up bench stopping at once); no clean-clone run of the
+final commit was made, and with its six start-up runs (~580 k points each) it is expected to
+take longer, about 90-100 min on 8 cores. Points and run times of that run (`scripts/ci_record.py`; "points" counts
 every ngspice run under the bench, trims and the band-switch driver's settling runs included):
 
 | bench | runs | points | longest run (min) | CPU (min) |
