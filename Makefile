@@ -7,7 +7,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test signoff check main hop-halving crossings push-shares clean
+.PHONY: all netlists venv test signoff check main hop-halving crossings push-shares layout-rules \
+	layout-png clean
 all: netlists rtl venv
 
 netlists: $(NETLISTS)
@@ -65,6 +66,17 @@ crossings: all
 CORNER ?= tt
 push-shares: netlists venv
 	$(PY) -m mirto.push_shares $(CORNER) build/push_shares/$(CORNER)
+
+# Figures of two of the kit's rules (LU.b, wide-line space) on the core's layout, for the
+# datasheet, and a picture of it; `make layout` draws the GDS. The gate is signoff's DRC.
+LAYOUT_GDS := build/layout/mirto_core.gds
+layout-rules: venv
+	@$(MAKE) --no-print-directory layout
+	@$(PY) scripts/layout_rules.py $(LAYOUT_GDS) mirto_core > build/layout/rules.txt; rc=$$?; \
+	  if [ $$rc -eq 2 ]; then rm -f build/layout/rules.txt; exit 2; fi; cat build/layout/rules.txt; exit $$rc
+layout-png: venv
+	@$(MAKE) --no-print-directory layout
+	$(PY) scripts/layout_png.py $(LAYOUT_GDS) mirto_core doc/mirto_core_layout.png
 
 clean:
 	rm -rf build

@@ -143,7 +143,11 @@ point), so `make main` does not yet finish within 15 minutes. `make check` is wh
 
 Outside CI: `make hop-halving` (the hop at half its step, for its integration error),
 `make push-shares CORNER=tt` (the pushing-share table, doc/pushing.md) and `make crossings`
-(each block's shortest bench at the crossings, doc/crossings.md).
+(each block's shortest bench at the crossings, doc/crossings.md). After `make layout`:
+`make layout-rules` (two of the kit's rules measured on the core's GDS as datasheet figures,
+build/layout/rules.txt: LU.b's worst N+ to substrate-tie distance and the least space beside
+wide lines on Metal1-5 and TopMetal2; the gate stays signoff's DRC) and `make layout-png`
+(doc/mirto_core_layout.png).
 
 ## Layout of the repository
 
@@ -157,4 +161,4 @@ Outside CI: `make hop-halving` (the hop at half its step, for its integration er
 | `tests/` | pytest tests of the measurements; inputs in `tests/cases/` |
 | `signoff/` | `mirto.toml` (every row), `mirto.limits.toml` (locked copy), `pending` |
 | `doc/` | `design_review.rst`, `failures.md`, `pushing.md` (pushing shares), `crossings.md` |
-| `scripts/` | `ng` (one deck with the kit), `ci_record.py` (points and run times of each bench of a signoff run) |
+| `scripts/` | `ng` (one deck with the kit), `ci_record.py` (points and run times of each bench of a signoff run), `layout_rules.py` (LU.b and wide-line space figures of a GDS), `layout_png.py` (a PNG of a GDS in the kit's colours) |
