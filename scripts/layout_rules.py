@@ -4,10 +4,12 @@
 Usage: scripts/layout_rules.py GDS TOPCELL [--lyp LAYER_TABLE]
 Layers come by name from the kit's layer table ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/
 sg13g2.lyp unless --lyp). Prints one line a figure: name, value (um), the rule's figures and
-pass / fail / none. LU.b: the worst distance from any part of N+ Activ in PWell to the
-nearest substrate tie (P+ Activ in PWell), to 0.1 um. Wide-line space: the least space beside
-a line wider than the class's width over a parallel run above the class's run, searched up to
-4x the rule ('>' that reach when nothing is nearer); 'none' where no line is that wide.
+pass / fail / none. LU.b: the worst distance from any part of N+ Activ (Activ not pSD) in
+PWell (outside NWell and PWell.block) to the nearest substrate tie (Activ and pSD in PWell),
+to 0.1 um; 'inf' without a tie. Wide-line space: the least space beside a line wider than the
+class's width over a parallel run above the class's run, searched up to 4x the rule ('>' that
+reach when nothing is nearer); 'none' where no line is that wide. TopMetal2's wide lines in
+inductors (IND) are left out, as the kit's TM2.bR does, and given on a line of their own.
 Exits 0 when every figure meets its rule, 1 when one misses, 2 when the check can't run
 (file, cell or layer table unreadable, a needed layer missing from the table).
 """
@@ -112,12 +114,17 @@ def lu_b(L, dbu):
     return hi * LU_B_STEP_UM
 
 
-def wide_space(metal, width, run, reach, dbu):
-    """Least space (um) beside the parts of metal wider than width over a run above run.
+def wide_space(metal, width, run, reach, dbu, inside=None, outside=None):
+    """Least space (um) to metal beside its parts wider than width over a run above run.
 
-    None: no part that wide; inf: nothing within reach."""
+    Only the wide parts inside / outside a marker when given. None: no part that wide;
+    inf: nothing within reach."""
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half) & metal     # opening: the parts wider than width
+    if inside is not None:
+        wide &= inside
+    if outside is not None:
+        wide -= outside
     if wide.is_empty():
         return None
     pairs = metal.separation_check(wide, round(reach / dbu), False, db.Metrics.Projection,
@@ -141,18 +148,17 @@ def measure(gds, top, lyp):
     verdict = "none" if w is None else ("pass" if w <= LU_B_UM else "fail")
     ok &= verdict != "fail"
     lines.append(f"lu_b_worst_um {fmt(w, None, 1)} limit_um {LU_B_UM:g} {verdict}")
-    tm2_in_ind = L["TopMetal2"] & L["IND"]
-    L["TopMetal2"] = L["TopMetal2"] - L["IND"]     # the kit's TM2.bR leaves inductors out
     for name, layer, width, run, rule in WIDE:
-        metal = L[layer]
         reach = SEARCH * rule
-        s = wide_space(metal, width, run, reach, dbu)
+        # the kit's TM2.bR leaves wide lines in inductors (IND) out
+        s = wide_space(L[layer], width, run, reach, dbu,
+                       outside=L["IND"] if layer == "TopMetal2" else None)
         verdict = "none" if s is None else ("pass" if s >= rule - dbu / 2 else "fail")
         ok &= verdict != "fail"
         lines.append(f"{name}_space_min_um {fmt(s, reach, 3)} rule_um {rule:g} "
                      f"width_gt_um {width:g} run_gt_um {run:g} {verdict}")
     name, layer, width, run, rule = WIDE[-1]
-    s = wide_space(tm2_in_ind, width, run, SEARCH * rule, dbu)
+    s = wide_space(L[layer], width, run, SEARCH * rule, dbu, inside=L["IND"])
     lines.append(f"{name}_in_ind_space_min_um {fmt(s, SEARCH * rule, 3)} rule_um {rule:g} "
                  f"width_gt_um {width:g} run_gt_um {run:g} exempt")
     return lines, ok

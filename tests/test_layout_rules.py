@@ -153,6 +153,17 @@ def test_tm2_and_inductor(tmp_path):
     rc, fig, _ = run(draw(tmp_path / "b.gds", shapes + [(IND, (-10, -10, 110, 30))]))
     assert fig["tm2_wide_space_min_um"] == ("none", "none") and rc == 0
     assert fig["tm2_wide_in_ind_space_min_um"] == ("4.000", "exempt")
+    # a wide line outside the inductor beside one inside it counts
+    rc, fig, _ = run(draw(tmp_path / "c.gds", shapes + [(IND, (-10, 9, 110, 30))]))
+    assert fig["tm2_wide_space_min_um"] == ("4.000", "fail")
+
+
+@pytest.mark.parametrize("width, run_len, counted", [(0.30, 2.0, False), (0.31, 2.0, True),
+                                                      (0.5, 1.0, False), (0.5, 1.01, True)])
+def test_m1_class_edges(tmp_path, width, run_len, counted):
+    # wider than 0.3 um, over a run above 1 um
+    rc, fig, _ = run(draw(tmp_path / "a.gds", pair(M1, 0, 0.20, run_len, width=width)))
+    assert (fig["m1_wide_space_min_um"][0] == "0.200") == counted
 
 
 # ---- inputs that can't be measured
