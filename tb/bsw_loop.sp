@@ -11,12 +11,12 @@
 *    bi_undershoot_mv how far it then swings below its final value, and bi_ring_count the swings
 *    past +-10% of the bump after it (0 = no ringing); that band is widened to bi's pump ripple
 *    (pk-pk over 300-350 ns) where the ripple is larger. The run also gives the pump's mean
-*    output at this corner and supply, ipump_ua (shunt MSH plus reference MSR, 300-350 ns).
+*    output at this corner and supply, ipump_ua (shunt MSH and MSN plus reference MSR, 300-350 ns).
 * 2. AC loop gain at that operating point. A switching pump has no operating point, so this part
 *    holds a copy of the block's regulator (devices and sizes as in xschem/mirto_bsw_drv.sch:
-*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, RREF, RREFB, CBP, MSR, RCT, CCT, MST, MSS, M1-M4,
+*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, MND, MSN, MTH, MTHE, RREF, RREFB, CBP, MSR, RCT, CCT, MST, MSS, M1-M4,
 *    MOU, MPG, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt and the wire loads
-*    on vp, bi, x, g, o1; tests/test_bsw_loop_copy.py checks the copy against the netlist), with
+*    on vp, bi, x, g, o1, nd; tests/test_bsw_loop_copy.py checks the copy against the netlist), with
 *    the pump replaced by its Thevenin equivalent: 7.3 kohm (1/(2 f C) of the 0.49 pF flying
 *    caps at ~140 MHz) from an open-circuit voltage that reproduces the block's mean vp and
 *    pump current (vp + ipump x 7.3 kohm), so the copy sits where the block regulates. The loop is broken at M1's gate (the
@@ -71,10 +71,10 @@ xawbsg absg 0 cparasitic C=10f
 * pump: its Thevenin equivalent, the open-circuit voltage behind the flying caps' 1/(2 f C)
 vap avoc 0 {voc}
 rap avoc avp 7.3k
-xacr avp 0 cap_cmim w=12u l=12u m=1
-xarf1 avp avm 0 rppd w=0.5u l=15u m=1 b=0
-xacm avm 0 cap_cmim w=12u l=12u m=1
-xarf2 avm abi 0 rppd w=0.5u l=15u m=1 b=0
+xacr avp 0 cap_cmim w=17u l=17u m=1
+xarf1 avp avm 0 rppd w=0.5u l=7.5u m=1 b=0
+xacm avm 0 cap_cmim w=17u l=17u m=1
+xarf2 avm abi 0 rppd w=0.5u l=7.5u m=1 b=0
 xarg abi absg 0 rppd w=0.5u l=20u m=1 b=0
 xampd2 abi 0 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xampd absg 0 0 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
@@ -85,7 +85,7 @@ xam3 ad1 ad1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
 xam4 ao1 ad1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
 xamou ao1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xampg ag vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xamcl vdd ad1 ao1 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xamcl vdd ad1 ao1 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xam1 ad1 axb atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xam2 ao1 actf atn 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xamst atn vref ats 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -96,8 +96,12 @@ xamql ag vref ags 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xamsl ags vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xarz ag agz 0 rppd w=0.5u l=100u m=1 b=0
 xacc agz ao1 cap_cmim w=15u l=15u m=1
-* shunt and reference
-xamsh 0 ag abi abi sg13_hv_pmos w=4u l=1u ng=1 m=1
+* shunt (follower MSH, its current above MTH's into the mirror MND/MSN) and reference
+xamsh and ag abi abi sg13_hv_pmos w=2u l=1u ng=1 m=1
+xamnd and and 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
+xamsn abi and 0 0 sg13_hv_nmos w=8u l=1u ng=1 m=1
+xamth and vref aths 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xamthe aths vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xarref abi axt 0 rppd w=0.5u l=491u m=1 b=0
 xarrefb axt ax 0 rppd w=0.5u l=55u m=1 b=0
 xacbp ax abi cap_cmim w=6u l=6u m=1
@@ -112,6 +116,7 @@ xawbi abi 0 cparasitic C=5f
 xawx ax 0 cparasitic C=2f
 xawg ag 0 cparasitic C=2f
 xawo ao1 0 cparasitic C=2f
+xawnd and 0 cparasitic C=2f
 * loop break at M1's gate
 lbrk ax axb 1k
 cbrk axb ainj 1
@@ -120,7 +125,7 @@ vinj ainj 0 dc 0 ac 1
 .options method=gear reltol=1e-4
 .control
 * --- 1. load step, and the pump's mean output ---
-save v(bsg) v(ct) v(x1.bi) v(x1.vp) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
+save v(bsg) v(ct) v(x1.bi) v(x1.vp) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsn.nsg13_hv_nmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
 tran 5p 550n 0 10p
 let npts = length(time)
 echo "points = $&npts"
@@ -133,6 +138,7 @@ meas tran birmax max v(x1.bi) from=300n to=350n
 meas tran birmin min v(x1.bi) from=300n to=350n
 meas tran bimax max v(x1.bi) from=350n to=450n
 meas tran ish avg @n.x1.xmsh.nsg13_hv_pmos[ids] from=300n to=350n
+meas tran isn avg @n.x1.xmsn.nsg13_hv_nmos[ids] from=300n to=350n
 meas tran vpm avg v(x1.vp) from=300n to=350n
 meas tran isr avg @n.x1.xmsr.nsg13_lv_nmos[ids] from=300n to=350n
 let stp = vfin - vpre
@@ -216,7 +222,7 @@ let bi_bump_mv = bump*1000
 let bi_shift_mv = (bifin - bipre)*1000
 let bi_undershoot_mv = bund*1000
 let bi_ring_count = bcount
-let ipump = ish + isr
+let ipump = ish + isn + isr
 let ipump_ua = ipump*1e6
 if ipump < 1u
   echo "Error: the pump's mean output is below 1 uA: no operating point for the loop"

@@ -12,8 +12,8 @@ BENCH = ROOT / "tb" / "bsw_loop.sp"
 DEVICES = {name: f"xa{name.lower()}" for name in
            ("CR", "RF1", "CM", "RF2", "RG", "MPD2", "MPD", "M3", "M4", "MOU", "MPG", "MCL", "MQ", "MQL",
             "MSL", "M1", "M2", "MST", "MSS", "RZ", "CC", "MSH", "RREF", "RREFB", "CBP", "MSR",
-            "RCT", "CCT")}
-DEVICES |= {"CWVP": "xawvp", "CWBI": "xawbi", "CWX": "xawx", "CWG": "xawg", "CWO": "xawo"}
+            "RCT", "CCT", "MND", "MSN", "MTH", "MTHE")}
+DEVICES |= {"CWVP": "xawvp", "CWBI": "xawbi", "CWX": "xawx", "CWG": "xawg", "CWO": "xawo", "CWND": "xawnd"}
 # nets of the enabled driver in the copy: bsw_on at VDD, en_b at 0, the loop broken at M1's gate
 FIXED = {"vss": "0", "vdd": "vdd", "vref_bsw": "vref", "bsw_on": "vdd", "en_b": "0", "ct": "act"}
 BREAK = {("M1", 1): "axb"}
@@ -73,7 +73,7 @@ def test_a_changed_size_is_caught(texts):
 
 def test_a_changed_node_is_caught(texts):
     netlist, bench = texts
-    changed = netlist.replace("XMSH vss g bi bi", "XMSH vss g bi vdd")
+    changed = netlist.replace("XMSH nd g bi bi", "XMSH nd g bi vdd")
     assert changed != netlist
     assert any(p.startswith("MSH:") for p in mismatches(changed, bench))
 

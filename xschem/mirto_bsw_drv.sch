@@ -218,12 +218,12 @@ T {MNA, MNB 3u/0.45u hv (fa, fb reach 2 VDD): body = vin in
 the isolated p-well DISO (nwell at vdd). Their gate drive is
 only VDD; with body at vss (Vsb = VDD) they charge too slowly
 at ss, -20 C, 1.08 V: settling 394 ns instead of 237 ns.} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MPA l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=lMPA_s lab=fa}
 C {lab_pin.sym} 380 300 0 0 {name=lMPA_g lab=fb}
 C {lab_pin.sym} 420 330 0 1 {name=lMPA_d lab=vp}
 C {lab_pin.sym} 420 300 0 1 {name=lMPA_b lab=vp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 300 0 0 {name=MPB l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MPB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=lMPB_s lab=fb}
 C {lab_pin.sym} 680 300 0 0 {name=lMPB_g lab=fa}
 C {lab_pin.sym} 720 330 0 1 {name=lMPB_d lab=vp}
@@ -241,16 +241,16 @@ plate on the driver: output resistance
 ~1/(2 f C) = 7.3 kOhm at 141 MHz; vp
 holds 1.96 V at 7.8 uA at ss, -20 C,
 1.08 V (bi needs 1.83 V there)} 1240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=lCR_t lab=vp}
 C {lab_pin.sym} 1900 30 0 1 {name=lCR_b lab=vss}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RF1 w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RF1 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=lRF1_p lab=vp}
 C {lab_pin.sym} 2100 30 0 1 {name=lRF1_m lab=vm}
-C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CM model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CM model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -30 0 1 {name=lCM_t lab=vm}
 C {lab_pin.sym} 2300 30 0 1 {name=lCM_b lab=vss}
-C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RF2 w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RF2 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -30 0 1 {name=lRF2_p lab=vm}
 C {lab_pin.sym} 2500 30 0 1 {name=lRF2_m lab=bi}
 T {Ripple filter: CR, CM 0.22 pF and RF1, RF2 7.8 kOhm
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1270 770 0 1 {name=lMPG_s lab=vdd}
 C {lab_pin.sym} 1230 800 0 0 {name=lMPG_g lab=bsw_on}
 C {lab_pin.sym} 1270 830 0 1 {name=lMPG_d lab=g}
 C {lab_pin.sym} 1270 800 0 1 {name=lMPG_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MCL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MCL l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1020 0 1 {name=lMCL_d lab=vdd}
 C {lab_pin.sym} 980 1050 0 0 {name=lMCL_g lab=d1}
 C {lab_pin.sym} 1020 1080 0 1 {name=lMCL_s lab=o1}
@@ -366,10 +366,10 @@ C {lab_pin.sym} 1300 1330 0 1 {name=lCC_b lab=o1}
 T {CC 0.34 pF Miller across MQ (o1 to g) with RZ 51 kOhm:
 zero near 9 MHz against the follower pole gm(MSH)/C(bi, bsg)
 at low shunt current. Loop: see tb/bsw_loop.sp.} 1240 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 800 0 0 {name=MSH l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 800 0 0 {name=MSH l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=lMSH_s lab=bi}
 C {lab_pin.sym} 1780 800 0 0 {name=lMSH_g lab=g}
-C {lab_pin.sym} 1820 830 0 1 {name=lMSH_d lab=vss}
+C {lab_pin.sym} 1820 830 0 1 {name=lMSH_d lab=nd}
 C {lab_pin.sym} 1820 800 0 1 {name=lMSH_b lab=bi}
 T {MSH 4u/1u hv PMOS follower shunt (bi near 1.8 V):
 Vsg 0.75-1.45 V over 3-35 uA and corners, which keeps
@@ -525,3 +525,27 @@ C {lab_pin.sym} 2600 2080 0 1 {name=lCWO_m lab=vss}
 T {2 fF on each ring node and on x, g, o1; 5 fF on the clock,
 flying-cap and filter nodes. The route from bsg to the
 switch gate is the next level's (10 fF in the bench).} -60 2120 0 0 0.2 0.2 {}
+T {Shunt split: MSH's current above MTH's into the mirror MND/MSN} 5000 650 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 1050 0 0 {name=MND l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 1020 0 1 {name=lMND_d lab=nd}
+C {lab_pin.sym} 5080 1050 0 0 {name=lMND_g lab=nd}
+C {lab_pin.sym} 5120 1080 0 1 {name=lMND_s lab=vss}
+C {lab_pin.sym} 5120 1050 0 1 {name=lMND_b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1050 0 0 {name=MSN l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1020 0 1 {name=lMSN_d lab=bi}
+C {lab_pin.sym} 5380 1050 0 0 {name=lMSN_g lab=nd}
+C {lab_pin.sym} 5420 1080 0 1 {name=lMSN_s lab=vss}
+C {lab_pin.sym} 5420 1050 0 1 {name=lMSN_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1300 0 0 {name=MTH l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 1270 0 1 {name=lMTH_d lab=nd}
+C {lab_pin.sym} 5080 1300 0 0 {name=lMTH_g lab=vref_bsw}
+C {lab_pin.sym} 5120 1330 0 1 {name=lMTH_s lab=ths}
+C {lab_pin.sym} 5120 1300 0 1 {name=lMTH_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1550 0 0 {name=MTHE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 1520 0 1 {name=lMTHE_d lab=ths}
+C {lab_pin.sym} 5080 1550 0 0 {name=lMTHE_g lab=bsw_on}
+C {lab_pin.sym} 5120 1580 0 1 {name=lMTHE_s lab=vss}
+C {lab_pin.sym} 5120 1550 0 1 {name=lMTHE_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 2050 0 0 {name=CWND model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 2020 0 1 {name=lCWND_p lab=nd}
+C {lab_pin.sym} 2800 2080 0 1 {name=lCWND_m lab=vss}
