@@ -71,7 +71,7 @@ xawbsg absg 0 cparasitic C=10f
 * pump: its Thevenin equivalent, the open-circuit voltage behind the flying caps' 1/(2 f C)
 vap avoc 0 {voc}
 rap avoc avp 7.3k
-xacr avp 0 cap_cmim w=17u l=17u m=1
+xacr avp 0 cap_cmim w=24u l=24u m=1
 xarf1 avp avm 0 rppd w=0.5u l=7.5u m=1 b=0
 xacm avm 0 cap_cmim w=17u l=17u m=1
 xarf2 avm abi 0 rppd w=0.5u l=7.5u m=1 b=0

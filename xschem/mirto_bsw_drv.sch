@@ -241,7 +241,7 @@ plate on the driver: output resistance
 ~1/(2 f C) = 7.3 kOhm at 141 MHz; vp
 holds 1.96 V at 7.8 uA at ss, -20 C,
 1.08 V (bi needs 1.83 V there)} 1240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=lCR_t lab=vp}
 C {lab_pin.sym} 1900 30 0 1 {name=lCR_b lab=vss}
 C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RF1 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -20,9 +20,11 @@
 *   off_bsg_mv  v(bsg) 50 ns after bsw_on falls (mean over 1 ns, which removes the 9.8 GHz
 *               ripple coupled through the switch gate)
 *   and, for information: vgs_peak_mv (largest v(bsg) - v(ct) while on, gate-oxide check),
-*   ishunt_ua (mean shunt current), ipump_ua (shunt plus reference current: the pump's mean
-*   output, used by the loop bench),
-*   off_idd_ua (supply current before bsw_on rises).
+*   ishunt_ua (mean shunt current, MSH and MSN), ipump_ua (shunt plus reference current: the
+*   pump's mean output, used by the loop bench),
+*   off_idd_ua (supply current before bsw_on rises),
+*   mpab_vgs_mv, mpab_vgd_mv: the largest |V_GS| and |V_GD| (= |V_GB|, well on vp) of the thin-oxide
+*   output switches MPA, MPB over the whole run, enable and disable included (1.65 V rating).
 * A measurement that cannot be taken, or bsg - ct still outside 10 mV at 535 ns, prints an
 * Error line, which fails the run.
 *
@@ -64,7 +66,7 @@ xrdyp rdyl rdy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 .options method=gear reltol=1e-4
 .control
-save v(bsg) v(ct) v(rdy) v(vdd) i(vdd) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
+save v(x1.fa) v(x1.fb) v(x1.vp) v(bsg) v(ct) v(rdy) v(vdd) i(vdd) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsn.nsg13_hv_nmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
 tran 5p 600n 0 10p
 let npts = length(time)
 echo "points = $&npts"
@@ -76,13 +78,21 @@ meas tran vpeak max vgs from=20n to=540n
 meas tran iddon avg i(vdd) from=440n to=540n
 meas tran iddoff avg i(vdd) from=5n to=19n
 meas tran offbsg avg v(bsg) from=589.5n to=590.5n
-meas tran ish avg @n.x1.xmsh.nsg13_hv_pmos[ids] from=440n to=540n
+meas tran ishp avg @n.x1.xmsh.nsg13_hv_pmos[ids] from=440n to=540n
+meas tran ishn avg @n.x1.xmsn.nsg13_hv_nmos[ids] from=440n to=540n
+let ish = ishp + ishn
 meas tran isr avg @n.x1.xmsr.nsg13_lv_nmos[ids] from=440n to=540n
 let half = v(vdd)[0] / 2
 meas tran trdy when v(rdy)=half rise=1
 meas tran trdyoff when v(rdy)=half fall=1
 meas tran vrdy find vgs at=trdy
 meas tran tbsgoff when vgs=0.4 fall=last
+let vgsab = abs(v(x1.fb) - v(x1.fa))
+let vgda = abs(v(x1.fb) - v(x1.vp))
+let vgdb = abs(v(x1.fa) - v(x1.vp))
+let vgdab = vgda * (vgda ge vgdb) + vgdb * (vgdb gt vgda)
+meas tran mpgs max vgsab from=0 to=600n
+meas tran mpgd max vgdab from=0 to=600n
 let err = abs(vgs - bsgct)
 meas tran errend max err from=500n to=535n
 let errw = err * (time lt 535n)
@@ -116,5 +126,9 @@ echo "vgs_peak_mv = $&vgs_peak_mv"
 echo "ishunt_ua = $&ishunt_ua"
 echo "ipump_ua = $&ipump_ua"
 echo "off_idd_ua = $&off_idd_ua"
+let mpab_vgs_mv = mpgs * 1000
+let mpab_vgd_mv = mpgd * 1000
+echo "mpab_vgs_mv = $&mpab_vgs_mv"
+echo "mpab_vgd_mv = $&mpab_vgd_mv"
 .endc
 .end
