@@ -14,9 +14,10 @@
 *    output at this corner and supply, ipump_ua (shunt MSH and MSN plus reference MSR, 300-350 ns).
 * 2. AC loop gain at that operating point. A switching pump has no operating point, so this part
 *    holds a copy of the block's regulator (devices and sizes as in xschem/mirto_bsw_drv.sch:
-*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, MND, MSN, MTH, MTHE, RREF, RREFB, CBP, MSR, RCT, CCT, MST, MSS, M1-M4,
-*    MOU, MPG, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt and the wire loads
-*    on vp, bi, x, g, o1, nd; tests/test_bsw_loop_copy.py checks the copy against the netlist), with
+*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, MND, MSN, MTH, MTHE, RREF, RREFB, CBP, MSR, RCT, CCT,
+*    MST, MSS, M1-M4, MOU, MPG, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt
+*    and the wire loads on vp, bi, x, g, o1, nd; tests/test_bsw_loop_copy.py checks the copy
+*    against the netlist), with
 *    the pump replaced by its Thevenin equivalent: 7.3 kohm (1/(2 f C) of the 0.49 pF flying
 *    caps at ~140 MHz) from an open-circuit voltage that reproduces the block's mean vp and
 *    pump current (vp + ipump x 7.3 kohm), so the copy sits where the block regulates. The loop is broken at M1's gate (the

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {mirto_bsw_drv: band-switch gate driver. Ring clock -> cross-coupled doubler -> RC filter -> bi -> RG -> bsg.
-A shunt regulator (two-stage error amplifier M1-M4, MQ/RL2; hv PMOS follower MSH) holds x = bi - 4.3 uA * RREF at ct,
+A shunt regulator (two-stage error amplifier M1-M4, MQ/MQL; hv PMOS follower MSH, its current above 10 uA
+multiplied by MND/MSN) holds x = bi - 4.3 uA * RREF at ct,
 so bsg - ct = 1.2 V. bsw_on = 0: ring stopped, pump input open, amplifier cut, bsg and bi pulled to vss.
 Figures in the comments are from tb/blocks/bsw_drv.sp and tb/bsw_loop.sp (schematic).} -600 -1560 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -1400 0 0 {name=p1 lab=vdd}
@@ -228,8 +229,12 @@ C {lab_pin.sym} 720 270 0 1 {name=lMPB_s lab=fb}
 C {lab_pin.sym} 680 300 0 0 {name=lMPB_g lab=fa}
 C {lab_pin.sym} 720 330 0 1 {name=lMPB_d lab=vp}
 C {lab_pin.sym} 720 300 0 1 {name=lMPB_b lab=vp}
-T {MPA, MPB 3u/0.45u hv, well at vp: Vsg = VDD when
-transferring; Ron ~ 5 kOhm, under 1/(2 f C) = 7.3 kOhm} 340 360 0 0 0.2 0.2 {}
+T {MPA, MPB 3u/0.13u lv, well at vp: Vsg = VDD when transferring. Each
+junction spans a flying node against the other or vp, ~VDD: worst
+|V_GS| 1.33 V, |V_GD| = |V_GB| 1.20 V at ff, -20 and 85 C, 1.32 V, enable
+and disable included (tb/blocks/bsw_drv.sp). hv 3u/0.45u (Vth ~0.7 V)
+transferred too slowly at ss, 85 C, 1.08 V: 10.3 uA into 1.9 V, 5.4 uA
+into 2.0 V; lv: 16.1 and 7.5 uA (tb/blocks/bsw_pump.sp).} 340 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CA model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=lCA_t lab=fa}
 C {lab_pin.sym} 1300 30 0 1 {name=lCA_b lab=cka}
@@ -239,8 +244,9 @@ C {lab_pin.sym} 1500 30 0 1 {name=lCB_b lab=ckb}
 T {CA, CB 18u x 18u = 0.49 pF, bottom
 plate on the driver: output resistance
 ~1/(2 f C) = 7.3 kOhm at 141 MHz; vp
-holds 1.96 V at 7.8 uA at ss, -20 C,
-1.08 V (bi needs 1.83 V there)} 1240 60 0 0 0.2 0.2 {}
+holds 2.01 V at 6.8 uA at ss, 85 C,
+1.08 V, where bi needs 1.93 V with ct
+at 0.6 V (bswloop, schematic)} 1240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CR model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=lCR_t lab=vp}
 C {lab_pin.sym} 1900 30 0 1 {name=lCR_b lab=vss}
@@ -253,12 +259,14 @@ C {lab_pin.sym} 2300 30 0 1 {name=lCM_b lab=vss}
 C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RF2 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -30 0 1 {name=lRF2_p lab=vm}
 C {lab_pin.sym} 2500 30 0 1 {name=lRF2_m lab=bi}
-T {Ripple filter: CR, CM 0.22 pF and RF1, RF2 7.8 kOhm
-(two sections, corner 93 MHz) against the pump's
-ripple at 140/280 MHz; RG and the switch gate add
-a third. Smaller than 0.49 pF so bi ramps faster at
-1.08 V; ripple stays <= 1 mV. The drop across
-RF1 + RF2 fits in the pump's margin at ss, -20 C, 1.08 V.} 1840 60 0 0 0.2 0.2 {}
+T {Ripple filter: CR 0.88 pF, RF1 3.9 kOhm, CM 0.44 pF,
+RF2 3.9 kOhm against the pump's ripple at 140/280 MHz;
+RG and the switch gate add a third section. 7.8 kOhm
+each (0.22 pF) dropped 0.11 V at 6.4 uA at ss, 85 C,
+1.08 V, most of what the pump lacked there. CR, the
+pump's own node, is the larger: pump ripple (ct clean,
+tb/blocks/bsw_drv.sp) 0.93 mV at tt, 1.44 mV at ff, 85 C, 1.32 V
+(0.57, 1.02 mV before: the pump now carries more).} 1840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RG w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 1 {name=lRG_p lab=bi}
 C {lab_pin.sym} 2800 30 0 1 {name=lRG_m lab=bsg}
@@ -326,11 +334,12 @@ C {lab_pin.sym} 1570 1330 0 1 {name=lMSL_s lab=vss}
 C {lab_pin.sym} 1570 1300 0 1 {name=lMSL_b lab=vss}
 T {Second stage MQ 16u/1u against the 10 uA sink MQL (2u/2u from vref_bsw): MQ carries
 twice M3's current at twice its W/L, so o1 sits at d1 (the first stage stays balanced whatever
-VDD is) while g goes where MSH needs it, 0.24-1.05 V over corners and supply. DC loop gain
-470-890 (one-stage first cut: 13-26; its bsg - ct rose 21 mV from 1.08 to 1.32 V because the
+VDD is) while g goes where MSH needs it, 0.43-0.93 V over corners and supply (ct 0.6 V). DC loop gain
+610-860 (bswloop; 34 at ss, 85 C in its 300-350 ns window, before g has come down; one-stage first cut: 13-26; its bsg - ct rose 21 mV from 1.08 to 1.32 V because the
 amplifier had to move g by 0.27 V against VDD; a resistor load, 120 kOhm, left 2.4 mV at ff, 85 C).
-MSL cuts the sink when off. MCL 1u/0.5u holds o1 >= d1 - Vth, so MQ is not driven hard while
-bi ramps and g comes back down sooner when bi arrives. MOU holds o1 and MPG holds g at VDD
+MSL cuts the sink when off. MCL 4u/0.5u holds o1 >= d1 - Vth, so MQ is not driven hard while
+bi ramps and g comes back down sooner when bi arrives (1u/0.5u: o1 fell to 0.33 V while bi ramped;
+bswdc ss_cold settling 222 -> 203 ns, both with CR at 0.44 pF). MOU holds o1 and MPG holds g at VDD
 when off (shunt off at enable; g does not float, which had left the off state with no operating point).} 1490 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1050 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 1 {name=lM1_d lab=d1}
@@ -371,12 +380,11 @@ C {lab_pin.sym} 1820 770 0 1 {name=lMSH_s lab=bi}
 C {lab_pin.sym} 1780 800 0 0 {name=lMSH_g lab=g}
 C {lab_pin.sym} 1820 830 0 1 {name=lMSH_d lab=nd}
 C {lab_pin.sym} 1820 800 0 1 {name=lMSH_b lab=bi}
-T {MSH 4u/1u hv PMOS follower shunt (bi near 1.8 V):
-Vsg 0.75-1.45 V over 3-35 uA and corners, which keeps
-g = bi - Vsg within the amplifier's 0.4-0.95 V
-(0.88 V at ss, -20 C, 1.08 V; 0.52 V at ff, 85 C,
-1.32 V). It sinks what the pump gives beyond RREF's
-5 uA: 3-26 uA; it runs out near 40 uA.} 1740 860 0 0 0.2 0.2 {}
+T {MSH 2u/1u hv PMOS follower shunt (bi 1.73-1.93 V): g <= VDD,
+so at ss, 85 C, 1.08 V (bi 1.93 V) Vsg >= 0.85 V, where 4u/1u
+leaked 2.1 uA with g at VDD and the loop opened; 2u/1u carries
+3.6 uA there at g = 0.93 V. Its drain goes into nd: what it
+carries above MTH's 10 uA, MSN takes 8 times over.} 1740 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 1050 0 0 {name=RREF w=0.5u l=491u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 1020 0 1 {name=lRREF_p lab=bi}
 C {lab_pin.sym} 2300 1080 0 1 {name=lRREF_m lab=xt}
@@ -526,6 +534,15 @@ T {2 fF on each ring node and on x, g, o1; 5 fF on the clock,
 flying-cap and filter nodes. The route from bsg to the
 switch gate is the next level's (10 fF in the bench).} -60 2120 0 0 0.2 0.2 {}
 T {Shunt split: MSH's current above MTH's into the mirror MND/MSN} 5000 650 0 0 0.3 0.3 {}
+T {MTH 2u/2u: 10 uA sink from vref_bsw on nd, cut by MTHE when off. While MSH carries
+less, MTH takes it all in triode, nd stays near 0 V and MSN is off (ss, 85 C: 4 pA).
+Above, MND 1u/1u takes the excess and MSN 8u/1u mirrors 8 times it into bi: the shunt
+sinks I + 8 (I - 10 uA). One follower alone had to span 3.6 uA (ss, 85 C, 1.08 V) to
+52 uA (ff, -20 C, 1.32 V), from g = 0.93 V to below 0 V; split, MSH carries 16 uA
+and MSN 34 uA there, g = 0.45 V (driver alone, ct 0.6 V). MSN only raises the shunt's
+gm, so the follower pole moves up (bswloop: crossover 10-17 MHz where it conducts,
+phase margin 92-105 deg).
+The mirror's pole, gm(MND)/C(nd), lies far above. hv: MSN's drain is bi; MND matches it.} 4940 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5100 1050 0 0 {name=MND l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 1020 0 1 {name=lMND_d lab=nd}
 C {lab_pin.sym} 5080 1050 0 0 {name=lMND_g lab=nd}

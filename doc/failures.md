@@ -245,6 +245,34 @@ Each entry: what failed, in which run, its cause and its fix.
     inversion) against the bias block's 10u/2u diode: ~6% current sigma. No row is set on the
     offset; next: MSR of the diode's own finger and larger area.
 
+48. **ss, 85 C, 1.08 V: the pump runs out, third attempt (met).** `bswloop --corner ss_cold --at
+    temp=85` (schematic) had no crossover at the pump's 2.03 V: bi must reach 1.93 V there (ct 0.6
+    V; the reference gives bsg - ct = 1.33 V at ss, hot: rppd wcs and the mirror's rise with
+    temperature), the doubler's hv output switches (Vth ~0.7 V, Vsg = VDD) left it 10.3 uA into
+    1.9 V and 5.4 uA into 2.0 V (tb/blocks/bsw_pump.sp), RF1 + RF2 (17.5 kOhm at wcs) dropped
+    0.11 V, and MSH leaked 2.1 uA at g = VDD. Tried on the way (driver alone, tb/blocks deck
+    forms, ss and ff at 85 C): a half reference current (RREF doubled, MSR stacked): regulates at
+    ss, 85 C, but settles in 382 ns at ss_cold and moves bsg - ct there by -32 mV: rejected; lv
+    output switches with the filter at a quarter: the pump then carries enough, but one follower
+    must span ~3 uA (ss, 85 C, g <= VDD) to 52-58 uA (ff, -20 C, 1.32 V, g >= 0): g sat at
+    1.03-1.05 V at ss, 85 C with 4-6u/1u and at 0.26 V at ff, 85 C with 4u/1u; an NMOS
+    shunt on a VDD-tracking bias (gate at VDD - a PMOS diode drop): ~0 at ss, hot but only 18 uA
+    at ff, -20 C, where the pump is strongest: MSH still at 32 uA, g = 0.17 V. Fix: MPA, MPB lv
+    3u/0.13u (their junctions span ~VDD: worst 1.33 V at ff, 1.32 V; pump 16.1 and 7.5 uA into 1.9
+    and 2.0 V at ss, 85 C), RF1, RF2 3.9 kOhm with CR 0.88 pF and CM 0.44 pF, MSH 2u/1u with its
+    drain into a 10 uA sink MTH and a 1:8 mirror MND/MSN that takes what MSH carries above it
+    (shunt range 0 to > 50 uA for g in 0.45-0.93 V), MCL 4u/0.5u. `bswloop` (schematic): 84.6 deg at
+    ss_cold, 85 C (0 rings, 6.8 uA pump), 103.9 at -20 C; tt 104.7 / 96.0; ff_hot 100.1 / 92.2;
+    0 rings at all six. `bswdc`: supply 0.162 / 0.162 / 0.199 mV (ss_cold / tt / ff_hot), settling
+    225 / 194 / 176 ns (266 ns at ss_cold before), 5 mismatch samples at tt 0.149-0.160 mV
+    (0.28-0.31 before), 184-213 ns. Left: at ss, 85 C the drive settles in 0.42-0.49 us (o1
+    climbs back from the clamp through CC with a few mV of error; no row at 85 C), so that
+    bench's 300-350 ns window reads the loop before g has come down (DC loop gain 34 at the
+    measured point, 517 at +0.2 V); the pump ripple (ct clean, tb/blocks/bsw_drv.sp)
+    rose from 0.57 to 0.93 mV at tt and from 1.02 to 1.44 mV at ff, 85 C, 1.32 V (2.43 and 2.88
+    mV with ct's 2f ripple, 2.08 and 2.46 before), and the driver's supply current from 74 to
+    101 uA at tt and from 106 to 143 uA at ff, 85 C, 1.32 V (the pump now carries more).
+
 ## Whole circuit and benches
 
 44. **The leg-2 switch ate the high band's tail headroom** (`tail`, tt: high band 2.15% over
