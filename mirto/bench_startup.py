@@ -3,8 +3,8 @@
 At the corner (its supply and temperature, `at` points included), for code 15 and Vtune 0.15 V:
   1. a settled short run of mirto_analog (mirto.vco, 80 points a period) gives the steady
      differential amplitude at the divider input, made by this bench at this point (design
-     review R17, R19); at the whole run's 8 ps step gear reads the carrier ~1.6% low, which put
-     the code-15 run at ss, -20 C below the 4.3 GHz guard;
+     review R17, R19); the whole run, at steps of at most 8 ps and reltol 5e-4 (gear's step
+     while oscillating ~4.7 ps), reads the carrier ~0.4% low (doc/failures.md 48);
   2. the whole circuit (mirto.whole) from a VDD ramp: band 1 and trim 15 on the pins from the
      ramp's end, en rising at T_EN, which writes code 15 for the high band and turns the core,
      its tail and the band-switch boost on; the only kick is noise across the tank for the
@@ -28,6 +28,7 @@ from . import startup, vco, wave, whole
 CODE, VTUNE = 15, 0.15
 T_RUN = 1.4e-6      # after en
 KICK_DT, KICK_SIGMA, KICK_S = 50e-12, 1.16e-6, 500e-9
+RELTOL = 5e-4       # the whole run's (doc/failures.md 48)
 
 
 def kick(t_en, seed):
@@ -54,7 +55,8 @@ def main():
     t_en = whole.T_EN
     text = whole.deck(header, netlist, run, f"startup: high band, code {CODE}, Vtune {VTUNE} V", VTUNE,
                       en=[(t_en, 1)], band=[(whole.T_RAMP, 1)], code_at=[(0.0, 0), (whole.T_RAMP, CODE)],
-                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd, extra=kick(t_en, seed))
+                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd, reltol=RELTOL,
+                      extra=kick(t_en, seed))
     data = vco.simulate(text, run)
     t, vo = data["time"], data["v(outp)"] - data["v(outn)"]
     try:

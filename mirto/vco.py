@@ -233,10 +233,18 @@ def bsw_nodes(netlist):
     return nodes
 
 
+_SETTLED = {}   # (header, netlist, vct): the driver's settled state, within one bench process
+
+
 def bsw_state(header, netlist, vct, folder):
     """Settle the band-switch driver alone (600 ns) with its centre tap held at vct, and return
     the voltage of each of its inner nodes and of bsg at the end: the starting point of a short
-    high-band run (second review, case 3: bsg and its filter start from a full settling run)."""
+    high-band run (second review, case 3: bsg and its filter start from a full settling run).
+    The driver alone sees neither code nor Vtune, so one bench process settles it once for each
+    corner header and centre tap, and its later high-band runs start from that same state."""
+    key = (str(header), str(netlist), round(vct, 4))
+    if key in _SETTLED:
+        return dict(_SETTLED[key])
     nodes = bsw_nodes(netlist)
     probes = " ".join(f"v(xbsw.{node})" for node in nodes)
     text = f"""* band-switch driver settling at vct = {vct:.4f} V
@@ -274,6 +282,7 @@ quit
     if state["bsg"] - vct < 0.8:
         # a pump that idles or a driver that never turned on (design review R8)
         raise RunError(f"band-switch driver alone settles at bsg - ct = {state['bsg'] - vct:.4f} V: not running")
+    _SETTLED[key] = dict(state)
     return state
 
 

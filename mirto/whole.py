@@ -5,6 +5,9 @@ The bench around the macro: VDD ramps 0 to {vdd} in 100 ns (the divider load has
 own, so that i(vdd) is the macro's alone); ibias 50 uA through 1 Mohm || 1 pF; the divider's own
 100 uA; Vtune through 10 kohm with 1 pF; en, band and trim through 1 kohm with 100 ps edges.
 Steps: at most STEP (25 points a period at 5 GHz), as the plan allows for whole-circuit runs.
+Each bench sets the run's reltol: gear's step while oscillating follows reltol, not trtol
+(tt, low band: 2.6 ps at 1e-4, 3.8 ps at 3e-4, 6.0 ps at 1e-3), and the carrier reads low by
+about 0.12%, 0.26% and 0.63% (doc/failures.md 48).
 """
 from . import vco
 
@@ -36,10 +39,11 @@ def top(folder):
     return path
 
 
-def deck(header, netlist, folder, title, vtune, en, band, code_at, t_stop, saves, vdd, extra="", step=STEP):
+def deck(header, netlist, folder, title, vtune, en, band, code_at, t_stop, saves, vdd, reltol, extra="",
+         step=STEP):
     """A whole-circuit deck. en, band: [(time, 0|1), ...]; code_at: [(time, code), ...] on the
-    trim pins; saves: the vectors written to run.txt; extra: more bench lines (a kick);
-    step: the largest time step."""
+    trim pins; saves: the vectors written to run.txt; reltol: this run's; extra: more bench
+    lines (a kick); step: the largest time step."""
     trims = []
     for bit in (3, 2, 1, 0):
         levels = [(max(time, 1e-9), (code >> bit) & 1) for time, code in code_at]
@@ -69,6 +73,7 @@ rband bands band 1k
 xdut vdd 0 en band trim3 trim2 trim1 trim0 ibias vtune outp outn mirto
 xdiv vddl 0 ibd outp outn cml_div2
 {extra}
+.option reltol={reltol:.3g}
 .tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
 .control
 save {saves}

@@ -4,14 +4,18 @@
 * ten1 (stores 8 for the low band, core on); band rises at ten2 while enabled: the high band
 * runs on its code preset at power-up, 8. Vtune 0.6 V through 10 kohm with 1 pf; ibias 50 uA
 * through 1 Mohm || 1 pF. Outputs load the CML divide-by-two (own supply copy).
-* Each band's window (from ten2 - 80 ns, and from tend - 30 ns) measures the carrier and the
+* Each band's window (from ten2 - 50 ns, and from tend - 30 ns) measures the carrier and the
 * divider's output from interpolated zero crossings; ratio = carrier / divider. The reset
-* releases before en (300 ns); the low band then has 520 ns to start and the divider to lock
-* (doc/failures.md 10), the high band 420 ns after the band change; the run ends at its last window.
-* Steps: at most 8 ps (25 points a period at 5 GHz), stated as the plan allows for osc.
+* releases before en (300 ns); the low band then has 300 ns to start and the divider to lock
+* (doc/failures.md 10), the high band 350 ns after the band change (the band-switch drive
+* settles within 300 ns, row bsw_drive_settle); the run ends at its last window.
+* Steps: at most 8 ps (25 points a period at 5 GHz), and reltol 1e-3 in this run: gear's step
+* is then ~6 ps while oscillating (2.6 ps at 1e-4), and it reads the carrier ~0.5% lower
+* (doc/failures.md 48); the ratio is read from one run and does not depend on it.
 .include ../spice/mirto.spice
 .include cml_div2.spice
-.param ten1=300n ten2=900n tend=1350n tr=100p
+.param ten1=300n ten2=650n tend=1030n tr=100p
+.option reltol=1e-3
 vdd vdd 0 pwl(0 0 100n {vdd})
 vddl vddl 0 pwl(0 0 100n {vdd})
 iib 0 ibias dc 50u
@@ -47,14 +51,14 @@ altermod @xdut.xana.xcore.xcv2:dsubw[tlevc]=1
 run
 let vo = v(outp) - v(outn)
 let vq = v(xdiv.sq) - v(xdiv.sqn)
-meas tran lc1 when vo=0 rise=1 td=820n
-meas tran lc2 when vo=0 rise=81 td=820n
-meas tran ld1 when vq=0 rise=1 td=820n
-meas tran ld2 when vq=0 rise=41 td=820n
-meas tran hc1 when vo=0 rise=1 td=1320n
-meas tran hc2 when vo=0 rise=101 td=1320n
-meas tran hd1 when vq=0 rise=1 td=1320n
-meas tran hd2 when vq=0 rise=51 td=1320n
+meas tran lc1 when vo=0 rise=1 td=600n
+meas tran lc2 when vo=0 rise=81 td=600n
+meas tran ld1 when vq=0 rise=1 td=600n
+meas tran ld2 when vq=0 rise=41 td=600n
+meas tran hc1 when vo=0 rise=1 td=1000n
+meas tran hc2 when vo=0 rise=101 td=1000n
+meas tran hd1 when vq=0 rise=1 td=1000n
+meas tran hd2 when vq=0 rise=51 td=1000n
 let low_carrier_ghz = 80/(lc2-lc1)/1e9
 let low_div_ratio = (80/(lc2-lc1))/(40/(ld2-ld1))
 let high_carrier_ghz = 100/(hc2-hc1)/1e9

@@ -294,3 +294,20 @@ Each entry: what failed, in which run, its cause and its fix.
     SIGNOFF_SEED as a number and stopped at once at every point, and the tail loop bench's deck
     still instantiated mirto_core without its new bsw_rdy port. Both mended; tailloop then met
     at the three corners (89.8-93.4 deg, 58-62 ns, <= 2.5%).
+57. **Whole-circuit runs at a third of their step** (CI 2026-12-25: hop 66 min, osc 55 min,
+    start-up ~40 min a run; ~580 k points each). Step tests on a whole-circuit deck (tt, low
+    band, code 8, en at 300 ns, 700 ns run, schematic): while oscillating gear stepped 2.64 ps
+    at reltol 1e-4, the same to the last digit with trtol 1 or 30 (trtol moved the step of a
+    short run of mirto_analog alone: 4284 -> 2195 points in 20 ns), 3.79 ps at 3e-4 and 6.0 ps at
+    1e-3; the carrier read 3.7624, 3.7571 and 3.7432 GHz. Without the divider load the points
+    were the same and each cost 30% less. The hop at tt (schematic, before the band-switch
+    driver's third attempt): 3.8077 / 4.8744 GHz at reltol 1e-4 and a 4 ps bound (`make
+    hop-halving`, 417 k points), 3.7988 / 4.8559 at 5e-4 (225 k), 3.7902 / 4.8327 at 1e-3
+    (184 k); settling, least envelope and bank-node peak moved by under 2 ns, 0.3 mV, 1 mV.
+    Fix: each whole-circuit bench sets its own reltol: hop and start-up 5e-4 (the carrier reads
+    0.2-0.4% low; start-up's code-15 carrier at ss read 4.3295 GHz at -20 C and 4.3179 at
+    85 C, above the 4.3 GHz guard, t90 115.8 / 127.3 ns), osc 1e-3 (a ratio read within one
+    run: 2.0000 / 2.0001 at ss_cold and ff_hot); the hop and osc windows drawn in to the
+    settling they need (the hop ends 870 ns after its first enable, osc at 1030 ns); the step
+    bound stays 8 ps (25 points a period at 5 GHz). Each bench process also settles the
+    band-switch driver alone once for each corner header and centre tap, not once a run.
