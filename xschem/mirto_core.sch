@@ -173,19 +173,4 @@ C {lab_pin.sym} 2100 630 0 0 {name=l98 lab=swb3}
 C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=RB3B w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 570 0 0 {name=l99 lab=b3}
 C {lab_pin.sym} 2200 630 0 0 {name=l100 lab=swb3}
-T {Estimated wire loads until drawn: tank 30 fF, centre tap 20 fF, inner-turn taps 15 fF} 0 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l101 lab=p}
-C {lab_pin.sym} 0 930 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 100 870 0 0 {name=l103 lab=n}
-C {lab_pin.sym} 100 930 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 870 0 0 {name=l105 lab=ct}
-C {lab_pin.sym} 200 930 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l107 lab=t1}
-C {lab_pin.sym} 300 930 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l109 lab=t2}
-C {lab_pin.sym} 400 930 0 0 {name=l110 lab=vss}
+T {Drawn (layout/mirto_core.tcl): wire loads come from the extracted layout (build/layout/mirto_core_ext.spice)} 0 780 0 0 0.2 0.2 {}
