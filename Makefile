@@ -7,8 +7,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test signoff check main hop-halving crossings push-shares clean
-all: netlists rtl venv
+.PHONY: all netlists venv test layout layout-extract signoff check main hop-halving crossings push-shares clean
+all: netlists rtl venv layout-extract
 
 netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
@@ -23,6 +23,21 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 include rtl/Makefile.inc
+
+# The drawn core: Magic runs layout/mirto_core.tcl (the kit's generators), then the GDS gets the
+# layers that Magic leaves out (layout/fix_gds.py). The extraction adds the varicaps to Magic's.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
+layout: build/layout/mirto_core.gds
+build/layout/mirto_core.gds: layout/mirto_core.tcl layout/fix_gds.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mirto_core.tcl > magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/mirto_core_magic.gds || { echo "Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
+	$(KLAYOUT_PY) layout/fix_gds.py build/layout/mirto_core_magic.gds $@
+layout-extract: build/layout/mirto_core_ext.spice
+build/layout/mirto_core_ext.spice: build/layout/mirto_core.gds build/xschem/mirto_core.spice layout/extract_core.py signoff/mirto_core.toml
+	$(KLAYOUT_PY) layout/extract_core.py build/xschem/mirto_core.spice signoff/mirto_core.toml $@
 
 # The tests of the project's own measurement code.
 test: venv
