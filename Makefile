@@ -30,7 +30,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 layout: build/layout/mirto_core.gds
 build/layout/mirto_core.gds: layout/mirto_core.tcl layout/fix_gds.py
-	@rm -rf build/layout && mkdir -p build/layout
+	@mkdir -p build/layout && rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mirto_core.tcl > magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/mirto_core_magic.gds || { echo "Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
