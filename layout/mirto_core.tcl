@@ -43,6 +43,9 @@ proc place {name cx cy {orient N}} {
 }
 
 # A MOSFET of the kit: w per finger, nf fingers, gate contacts on top only; (cx, cy) its origin.
+# CUT: the S/D strips' Via1 and Metal2 cover only the lower 30% of each finger (Metal1 stays full
+# length): full-length Metal2 strips put ~100 fF between t1 and t2 across the band switch alone.
+set CUT {viasrc +30 viadrn +30}
 proc fet {name kind w l nf cx cy args} {
     global G
     box 0um 0um 0um 0um
@@ -116,7 +119,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---- Band switch MBS (bottom row), centred on the axis between the t1 (left) and t2 (right) pads.
-fet MBS sg13_lv_nmos 10 0.13 70 0 9.095          ;# 70 x 10u: the inner-turn short, Ron ~1 ohm
+fet MBS sg13_lv_nmos 10 0.13 70 0 9.095 {*}$CUT  ;# 70 x 10u: the inner-turn short, Ron ~1 ohm
 drops MBS 0 1; drops MBS 1 2                     ;# even strips t1, odd strips t2
 bus MBS 1 -24.2 18.0                             ;# t1 bus runs left to its pad
 bus MBS 2 -18.0 24.2                             ;# t2 bus runs right to its pad
@@ -128,12 +131,12 @@ pin t2 m7 21.5 0.0 34.0 11.0
 
 # ---- Cross-coupled pair: common-centroid quad A B B A (A = M1, B = M2), a dummy at each end.
 set yq 21.595                                    ;# diffusion from 19.0 to 24.0
-fet M1a sg13_lv_nmos 5 0.13 12 -10.8 $yq         ;# M1, first half (D p, G n)
-fet M2a sg13_lv_nmos 5 0.13 12 -3.6 $yq          ;# M2, first half (D n, G p)
-fet M2b sg13_lv_nmos 5 0.13 12 3.6 $yq           ;# M2, second half
-fet M1b sg13_lv_nmos 5 0.13 12 10.8 $yq          ;# M1, second half: centroids of M1 and M2 coincide
-fet DL sg13_lv_nmos 5 0.13 2 -15.42 $yq          ;# end dummies keep the outer halves' surroundings equal
-fet DR sg13_lv_nmos 5 0.13 2 15.42 $yq
+fet M1a sg13_lv_nmos 5 0.13 12 -10.8 $yq {*}$CUT         ;# M1, first half (D p, G n)
+fet M2a sg13_lv_nmos 5 0.13 12 -3.6 $yq {*}$CUT          ;# M2, first half (D n, G p)
+fet M2b sg13_lv_nmos 5 0.13 12 3.6 $yq {*}$CUT           ;# M2, second half
+fet M1b sg13_lv_nmos 5 0.13 12 10.8 $yq {*}$CUT          ;# M1, second half: centroids of M1 and M2 coincide
+fet DL sg13_lv_nmos 5 0.13 2 -15.42 $yq {*}$CUT          ;# end dummies keep the outer halves' surroundings equal
+fet DR sg13_lv_nmos 5 0.13 2 15.42 $yq {*}$CUT
 foreach d {M1a M2a M2b M1b DL DR} { drops $d 0 3 }   ;# even strips: sources on the tap bus (vss)
 foreach d {DL DR} { drop $d 1 3 }                ;# dummies: drains to vss as well
 foreach d {M1a M1b} { drops $d 1 1 }             ;# M1 drains: p bus
@@ -179,7 +182,7 @@ array set Lk {0 0 1 9 2 18 3 30}                  ;# switch k: diffusion bottom 
 array set Nk {0 4 1 8 2 16 3 32}
 foreach k {0 1 2 3} {
     set yc [expr $yB + 3.3 + $Lk($k) + 2.095]
-    fet MS$k sg13_lv_nmos 4 0.13 $Nk($k) 0 $yc       ;# bank switch k, on the axis between its two caps
+    fet MS$k sg13_lv_nmos 4 0.13 $Nk($k) 0 $yc {*}$CUT       ;# bank switch k, on the axis between its two caps
     drops MS$k 0 1; drops MS$k 1 2                    ;# even strips a_k (left), odd strips b_k (right)
     set hw [expr $Nk($k)*0.255 + 0.6]
     tapbus p [expr -$hw] $hw [levy MS$k 3]            ;# substrate ties under each switch
@@ -256,7 +259,7 @@ pin n m6 9.1 19.5 21.9 $ytopS
 
 # ---- Tail (top): row A holds the leg-2 switch MSW and its NAND, row B the tail PMOS MT1, MT2; one vdd well.
 set ybA 154.0
-fet MSW sg13_lv_pmos 10 0.13 100 -5.0 [expr $ybA+5.095]      ;# leg-2 switch, under MT2 (d2 short)
+fet MSW sg13_lv_pmos 10 0.13 100 -5.0 [expr $ybA+5.095] {*}$CUT      ;# leg-2 switch, under MT2 (d2 short)
 drops MSW 1 1; drops MSW 0 2                                   ;# odd strips ct, even strips d2
 bus MSW 1 -30.7 20.7; bus MSW 2 -30.7 20.7
 gup MSW 1; gbus MSW 1 -5.15 22.8                               ;# sgate, over to the NAND
@@ -278,8 +281,8 @@ V via3 22.15 [expr $ysg-0.15] 22.55 [expr $ysg+0.15]
 tapbus n -31.2 27.9 [levy MSW 3]                               ;# well ties (vdd) under row A
 tapbus p 29.6 35.0 [levy MNA 3]                                ;# substrate ties under the NAND pull-downs
 set ybB 172.0
-fet MT1 sg13_lv_pmos 10 0.5 22 -20.0 [expr $ybB+5.095] viasrc 90 viadrn 90   ;# tail leg 1 (ct); shorter strips clear the bar
-fet MT2 sg13_lv_pmos 10 0.5 50 14.0 [expr $ybB+5.095] viasrc 90 viadrn 90    ;# tail leg 2 (d2), over MSW
+fet MT1 sg13_lv_pmos 10 0.5 22 -20.0 [expr $ybB+5.095] {*}$CUT  ;# tail leg 1 (ct)
+fet MT2 sg13_lv_pmos 10 0.5 50 14.0 [expr $ybB+5.095] {*}$CUT   ;# tail leg 2 (d2), over MSW
 drops MT1 0 3; drops MT2 0 3                                   ;# sources on the well-tie bus (vdd)
 drops MT1 1 1; drops MT2 1 1
 bus MT1 1 -29.8 -10.2; bus MT2 1 -8.1 36.1
