@@ -266,3 +266,50 @@ Each entry: what failed, in which run, its cause and its fix.
     SIGNOFF_SEED as a number and stopped at once at every point, and the tail loop bench's deck
     still instantiated mirto_core without its new bsw_rdy port. Both mended; tailloop then met
     at the three corners (89.8-93.4 deg, 58-62 ns, <= 2.5%).
+
+## Core layout (layout/mirto_core.tcl)
+
+48. **The gate stubs notched the kit bar's contact bumps** (first `signoff run --only drc` of
+    the drawn core, M2.b): a 0.3 um Metal2 stub up from a gate bar left 0.005 um to the bar's
+    Via1 bumps beside it (pair, MSW, MT1/MT2). Fix: each stub is a finger pitch plus 0.32 um
+    wide and swallows the bumps next to it.
+49. **The kit's PMOS at l = 0.5 um, w = 10 um breaks M2.b by itself** (same run, 80 of the 88
+    M2.b markers): its S/D Metal2 strips end 0.15 um below the gate bar's Metal2 (0.21 um
+    needed). Fix: MT1 and MT2 are generated with viasrc = viadrn = 90 (strips end 0.64 um off);
+    the Metal2 drops to the buses overlap the strips 1 um.
+50. **The two varicaps' nBuLay 1.0 um apart** (same run, NBL.b 1.5 um). Fix: CV2 1 um further
+    up; their wells are joined by a patch of NWell (both on vtune).
+51. **Half of each bank switch on floating nets** (first LVS): the a_k bus was drawn only to
+    the switch's first strip. Fix: the bus spans all even strips (and the b_k bus all odd
+    ones); an extra Via2 at the B resistor's lower end (left over, M3.d) went too.
+52. **signoff extracts no cell that holds a varicap** ('Magic can't extract the
+    sg13_hv_svaricap', `signoff extract signoff/mirto_core.toml`), and Magic on the whole layout
+    sees each varicap as two two-pin devices, so a copy of the schematic without them does not
+    match either. Fix: layout/extract_core.py extracts a copy of the GDS without the two
+    SVaricap cells against the schematic without the varicaps, and adds the two kit instances
+    back (1302.6 fF of wiring; signoff checks it matches and holds over half of Magic's).
+53. **The drawn tank is 6x heavier than its estimated wire loads** (`tank`, layout/tank_cap.sp,
+    code 8, 3.81 GHz): 952.5 fF across p-n at tt against 864.6 fF on the schematic without
+    loads (979.3 / 887.8 at ss_cold, 925.7 / 841.3 at ff_hot); the estimate was 30 fF a side
+    (15 fF across p-n). Of the +88 fF, 12 fF are device parameters (the extraction without its
+    wiring capacitors: 876.9 fF) and 76 fF wiring: p and n 70.5 / 77.2 fF to vss (the TopMetal1
+    spines ~20 fF a side, the pair's interleaved drain and source strips, the buses), 16.4 fF
+    p-n. The band switch's interleaved S/D strips put 225 fF between t1 and t2 (Metal1 and
+    Metal2 ~100 fF each, 0.25 / 0.31 um apart over 70 fingers), the tail switch's 323 fF between
+    ct and d2. Mend: every wide device's Via1/Metal2 on the lower 30% of its fingers only
+    (Metal1 full length): wiring 1303 -> 1029 fF, t1-t2 155 fF, p 90.4 / n 96.7 fF in all,
+    942.2 fF across p-n at tt (968.7 ss_cold, 915.5 ff_hot). Row tank_c_diff (budget 903 fF,
+    the schematic's worst corner plus its estimate) still fails; the sizes stay as signed off.
+54. **The extracted core misses the band windows** (`cover` and `swing`, tt, extracted core,
+    signoff/mirto.toml with mirto_core's layout). First layout: the low band's trim ends at
+    code 0 with 3.7319 GHz, 78 MHz short of f_c = 3.81 GHz (codes 4 / 12: 3.6664 / 3.5451 GHz
+    against 3.9118 / 3.7221 on the schematic, tt), so cover fails at every point; the swing
+    bench's high band at code 15 runs at 4.284-4.296 GHz, under the 4.3 GHz wrong-band guard.
+    After the mend of entry 53: code 0 3.7685 GHz, 41 MHz short (codes 4 / 12: 3.6972 /
+    3.5660 GHz, -5.5% / -4.2%). Cause: entry 53 (the p-n load ~4% in f, and in the low band the
+    t1-t2 coupling across the inner turn). Not mended here (sizes kept): the fixed caps CFA/CFB
+    (115 fF each, 230 fF across p-n) are the place to give the ~78 fF back (~76 fF each,
+    7.1 um), and the low band's extra share from t1-t2 is still to be measured.
+55. **signoff sim runs every point of a bench at once** (`signoff sim signoff/mirto.toml swing`
+    and `cover` at tt started 11 ngspice runs side by side, over the two-process share). Killed
+    by id and rerun with `-j 1`; `signoff run -j 1` for the core's configuration (32 s).
