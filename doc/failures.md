@@ -306,10 +306,13 @@ Each entry: what failed, in which run, its cause and its fix.
     against 3.9118 / 3.7221 on the schematic, tt), so cover fails at every point; the swing
     bench's high band at code 15 runs at 4.284-4.296 GHz, under the 4.3 GHz wrong-band guard.
     After the mend of entry 53: code 0 3.7685 GHz, 41 MHz short (codes 4 / 12: 3.6972 /
-    3.5660 GHz, -5.5% / -4.2%). Cause: entry 53 (the p-n load ~4% in f, and in the low band the
-    t1-t2 coupling across the inner turn). Not mended here (sizes kept): the fixed caps CFA/CFB
-    (115 fF each, 230 fF across p-n) are the place to give the ~78 fF back (~76 fF each,
-    7.1 um), and the low band's extra share from t1-t2 is still to be measured.
+    3.5660 GHz, -5.5% / -4.2%). Cause: entry 53. The band switch's t1-t2 coupling is a small
+    share: without that one capacitor (a diagnostic copy of the extraction, cover at tt, -20 C,
+    1.08 V) code 4 reads 3.7096 GHz (+0.34%). The rest is the p-n load and the off bank
+    switches' own strip coupling (a3-b3 33.7 fF, a2-b2 16.8 fF), which raises the bank's off
+    capacitance. Not mended here (sizes kept): the fixed caps CFA/CFB (115 fF each, 230 fF
+    across p-n) are the place to give back ~0.1 pF across p-n, the amount to be found with the
+    cover bench on the extracted core.
 55. **signoff sim runs every point of a bench at once** (`signoff sim signoff/mirto.toml swing`
     and `cover` at tt started 11 ngspice runs side by side, over the two-process share). Killed
     by id and rerun with `-j 1`; `signoff run -j 1` for the core's configuration (32 s).
