@@ -36,7 +36,7 @@ T1 = whole.T_EN
 # the low band starts within 300 ns of t3; the hop up settles in ~180 ns and the hop back in
 # ~30 ns (CI 2026-12-25, tt), each before its 25 ns window
 T = {"t1": T1, "t2": T1 + 60e-9, "t3": T1 + 120e-9, "t4": T1 + 420e-9, "t5": T1 + 720e-9, "t6": T1 + 870e-9}
-RELTOL = 5e-4      # doc/failures.md 48
+RELTOL = 5e-4      # doc/failures.md 49
 BANK = [f"xdut.xana.xcore.{side}{k}" for k in range(4) for side in "ab"]
 WINDOW = 25e-9
 LONGEST_PERIOD = 1 / 3.4e9

@@ -7,7 +7,7 @@ own, so that i(vdd) is the macro's alone); ibias 50 uA through 1 Mohm || 1 pF; t
 Steps: at most STEP (25 points a period at 5 GHz), as the plan allows for whole-circuit runs.
 Each bench sets the run's reltol: gear's step while oscillating follows reltol, not trtol
 (tt, low band: 2.6 ps at 1e-4, 3.8 ps at 3e-4, 6.0 ps at 1e-3), and the carrier reads low by
-about 0.12%, 0.26% and 0.63% (doc/failures.md 48).
+about 0.12%, 0.26% and 0.63% (doc/failures.md 49).
 """
 from . import vco
 

@@ -11,7 +11,7 @@
 * settles within 300 ns, row bsw_drive_settle); the run ends at its last window.
 * Steps: at most 8 ps (25 points a period at 5 GHz), and reltol 1e-3 in this run: gear's step
 * is then ~6 ps while oscillating (2.6 ps at 1e-4), and it reads the carrier ~0.5% lower
-* (doc/failures.md 48); the ratio is read from one run and does not depend on it.
+* (doc/failures.md 49); the ratio is read from one run and does not depend on it.
 .include ../spice/mirto.spice
 .include cml_div2.spice
 .param ten1=300n ten2=650n tend=1030n tr=100p
