@@ -28,17 +28,16 @@ include rtl/Makefile.inc
 # The drawn core: Magic runs layout/mirto_core.tcl (the kit's generators), then the GDS gets the
 # layers that Magic leaves out (layout/fix_gds.py). The extraction adds the varicaps to Magic's.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 layout: build/layout/mirto_core.gds
-build/layout/mirto_core.gds: layout/mirto_core.tcl layout/fix_gds.py
+build/layout/mirto_core.gds: layout/mirto_core.tcl layout/fix_gds.py $(VENV)/.done
 	@mkdir -p build/layout && rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mirto_core.tcl > magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
+	  || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/mirto_core_magic.gds || { echo "Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
-	$(KLAYOUT_PY) layout/fix_gds.py build/layout/mirto_core_magic.gds $@
+	$(PY) layout/fix_gds.py build/layout/mirto_core_magic.gds $@
 layout-extract: build/layout/mirto_core_ext.spice
 build/layout/mirto_core_ext.spice: build/layout/mirto_core.gds build/xschem/mirto_core.spice layout/extract_core.py signoff/mirto_core.toml
-	$(KLAYOUT_PY) layout/extract_core.py build/xschem/mirto_core.spice signoff/mirto_core.toml $@
+	$(PY) layout/extract_core.py build/xschem/mirto_core.spice signoff/mirto_core.toml $@
 
 # The tests of the project's own measurement code.
 test: venv
@@ -49,7 +48,7 @@ signoff: all
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
 
 # What CI runs: build from source, the tests, the whole sign-off, and the open items.
-check: all test signoff
+check: all test layout-rules signoff
 	@echo "--- signoff/pending (open items) ---"; cat signoff/pending
 
 # The main job: the whole circuit at the typical corner, from power-up through its logic

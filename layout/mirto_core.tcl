@@ -236,20 +236,22 @@ foreach k {0 1 2 3} {
     pin swb$k m3 [expr -$xr-0.3] [expr $ys-0.25] [expr -$xr+0.3] [expr $ys+0.25]
 }
 # Fixed caps CFA (top p, bottom n) and CFB (top n, bottom p) above the bank, crossed over the axis.
-set yF [expr $yB + 51.8 + 2.76 + 0.8 + 4.98]
+set wF 7.16                                                  ;# CFA/CFB side (schematic w = l)
+set hF [expr $wF/2 + 0.6]                                     ;# half the bottom plate
+set yF [expr $yB + 51.8 + 2.76 + 0.8 + $hF]
 box 0um 0um 0um 0um
-magic::gencell sg13g2::cap_cmim CFA w 8.76 l 8.76
+magic::gencell sg13g2::cap_cmim CFA w $wF l $wF
 place CFA -15.56 $yF
 box 0um 0um 0um 0um
-magic::gencell sg13g2::cap_cmim CFB w 8.76 l 8.76
+magic::gencell sg13g2::cap_cmim CFB w $wF l $wF
 place CFB 15.56 $yF
-set Y1 [expr $yF + 4.98 + 1.5]; set Y2 [expr $Y1 + 2.5]
-V via4 -15.86 [expr $yF+4.48] -15.26 [expr $yF+4.78]          ;# CFA's bottom plate (n) ...
-R m4 -16.16 [expr $yF+4.3] -14.96 [expr $Y1+0.6]
+set Y1 [expr $yF + $hF + 1.5]; set Y2 [expr $Y1 + 2.5]
+V via4 -15.86 [expr $yF+$hF-0.5] -15.26 [expr $yF+$hF-0.2]          ;# CFA's bottom plate (n) ...
+R m4 -16.16 [expr $yF+$hF-0.68] -14.96 [expr $Y1+0.6]
 R m4 -16.16 [expr $Y1-0.6] 15.86 [expr $Y1+0.6]
 stack 15.56 $Y1 4 6                                           ;# ... onto the n spine
-V via4 17.7 [expr $yF+4.48] 18.3 [expr $yF+4.78]              ;# CFB's bottom plate (p) ...
-R m4 17.4 [expr $yF+4.3] 18.6 [expr $Y2+0.6]
+V via4 17.7 [expr $yF+$hF-0.5] 18.3 [expr $yF+$hF-0.2]              ;# CFB's bottom plate (p) ...
+R m4 17.4 [expr $yF+$hF-0.68] 18.6 [expr $Y2+0.6]
 R m4 -18.6 [expr $Y2-0.6] 18.6 [expr $Y2+0.6]
 stack -18.0 $Y2 4 6                                           ;# ... onto the p spine
 # TopMetal1 spines: p over the left cap columns, n over the right, from the pair to the fixed caps.

@@ -362,3 +362,10 @@ Each entry: what failed, in which run, its cause and its fix.
 57. **signoff sim runs every point of a bench at once** (`signoff sim signoff/mirto.toml swing`
     and `cover` at tt started 11 ngspice runs side by side, over the two-process share). Killed
     by id and rerun with `-j 1`; `signoff run -j 1` for the core's configuration (32 s).
+58. **The drawn core's tank re-centred** (entries 55-56). The wiring adds ~76 fF across p-n at
+    the low band's centre and lowers the bank's step by ~20% (the off switches' strip coupling):
+    1/f^2 = a + b code gave a 11.6% higher a and a 20% smaller b than the schematic with its
+    estimated loads (trim runs at tt: codes 4 / 12 at 3.6972 / 3.5660 GHz, extracted, against
+    3.8769 / 3.6914). Fix: CFA/CFB 8.76 -> 7.16 um (115 -> 77 fF each), which puts f_c back at
+    code ~7 at tt; the core's own row then reads 845.5 / 864.5 / 883.4 fF at ff_hot / tt /
+    ss_cold (`signoff run signoff/mirto_core.toml`, extracted, against at most 903).
