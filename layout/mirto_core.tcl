@@ -236,7 +236,7 @@ foreach k {0 1 2 3} {
     pin swb$k m3 [expr -$xr-0.3] [expr $ys-0.25] [expr -$xr+0.3] [expr $ys+0.25]
 }
 # Fixed caps CFA (top p, bottom n) and CFB (top n, bottom p) above the bank, crossed over the axis.
-set wF 7.16                                                  ;# CFA/CFB side (schematic w = l)
+set wF 8.48                                                  ;# CFA/CFB side (schematic w = l)
 set hF [expr $wF/2 + 0.6]                                     ;# half the bottom plate
 set yF [expr $yB + 51.8 + 2.76 + 0.8 + $hF]
 box 0um 0um 0um 0um

@@ -96,11 +96,11 @@ C {lab_pin.sym} 1160 330 0 0 {name=l45 lab=p}
 C {lab_pin.sym} 1200 300 0 0 {name=l46 lab=vtune}
 C {lab_pin.sym} 1240 330 0 1 {name=l47 lab=n}
 C {lab_pin.sym} 1200 360 0 0 {name=l48 lab=vss}
-T {CFA/CFB: 77 fF cap_cmim each (115 fF before the drawn core gave ~76 fF of wiring across p-n: failures 58), crossed so that each side gets a top and a bottom plate} 1320 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 330 0 0 {name=CFA model=cap_cmim w=7.16e-6 l=7.16e-6 m=1 spiceprefix=X}
+T {CFA/CFB: 108 fF cap_cmim each (115 fF before the drawn core added its wiring across p-n: failures 58), crossed so that each side gets a top and a bottom plate} 1320 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 330 0 0 {name=CFA model=cap_cmim w=8.48e-6 l=8.48e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 300 0 0 {name=l49 lab=p}
 C {lab_pin.sym} 1400 360 0 0 {name=l50 lab=n}
-C {sg13g2_pr/cap_cmim.sym} 1500 330 0 0 {name=CFB model=cap_cmim w=7.16e-6 l=7.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 330 0 0 {name=CFB model=cap_cmim w=8.48e-6 l=8.48e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 300 0 0 {name=l51 lab=n}
 C {lab_pin.sym} 1500 360 0 0 {name=l52 lab=p}
 T {Bank: 1:2:4:8 units of a 4.32 um cap_cmim (28 fF) in series with a 16u/0.13u switch (Ron ~40 ohm, Q ~30); off, S/D at VDD

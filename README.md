@@ -104,6 +104,44 @@ whole-circuit runs dominate: gear with reltol 1e-4 takes ~3.7 ps steps while the
 the divider run (the 8 ps bound rarely acts), at ~3-5 ms a point. The longest runs now start
 first (bench order in signoff/mirto.toml).
 
+## The drawn core
+
+`mirto_core` (pair, two-leg tail with its leg-2 switch and NAND, varactors, trim bank, band
+switch) is drawn by `layout/mirto_core.tcl`, a Magic batch script that places the kit's own
+device generators and paints the wiring (`make layout`; `layout/fix_gds.py` then adds the rppd
+EXTBlock and the varicap text that Magic leaves out of the GDS). Floorplan, bottom to top: the
+band switch on the p/n axis between the TopMetal2 pads t1 and t2; the pair as an ABBA quad with
+a dummy at each end; the two varicaps mirrored about the axis; the bank (MIM units in columns
+under the TopMetal1 spines p and n, switches on the axis, rppd bias outside, mirrored); CFA and
+CFB crossed over the axis; the tail (MSW and its NAND, then MT1 and MT2 in one well) under the
+ct pad. 71.2 × 196.0 µm (13,955 µm²). The GDS and the extraction are built, never committed;
+`doc/mirto_core_layout.png` is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
+
+![mirto_core layout](doc/mirto_core_layout.png)
+
+`signoff run signoff/mirto_core.toml` (kind analog, about 40 s on one core): zero DRC errors in
+the kit's KLayout deck, an LVS match (34 devices, 20 ports; signoff extracts with the kit's
+KLayout deck because of the varicaps), and the layout fault `core_nand_tap_missing` (the NAND
+pull-downs' tap bus left out) caught by LVS. The extraction used by every bench
+(`make layout-extract`, `layout/extract_core.py`: Magic's capacitance-only netlist of the core
+without its two varicap cells, matched against the schematic without them, its parallel fingers
+and MIM units merged back into one device each, and the two kit varicaps added) holds 1029 fF
+of wiring: 90 fF on p, 97 on n, 274 on ct, 168 on t1, 173 on t2, against the schematic's
+estimated 30/30/20/15/15 fF (most of it strip-to-strip coupling inside the wide switches). The
+tank was re-centred for it (CFA/CFB 8.76 → 8.48 µm, doc/failures.md 55, 56, 58). The core's own
+row, the capacitance across p–n at code 8 and 3.81 GHz (`layout/tank_cap.sp`, at most 903 fF:
+the schematic's worst corner plus its estimated load), reads 865.6 fF at tt, 890.8 at ss_cold,
+840.3 at ff_hot (`signoff run signoff/mirto_core.toml`, extracted).
+
+Two of the kit's rules measured on the core's GDS by `scripts/layout_rules.py` (`make
+layout-rules`, part of `make check`; signoff's DRC stays the gate): every N+ area outside a well
+lies within 14.4 µm of a substrate tie (LU.b: 20 µm); the least space beside a wide line over a
+run above 1 µm is 0.290 µm on Metal1 (rule 0.22), 0.300 on Metal3, 0.500 on Metal5 (0.24), over
+0.96 on Metal2 and Metal4, 1.800 beside Metal5 lines wider than 10 µm (0.6), and over 20 µm on
+TopMetal2 (5). The script stands in where the kit's DRC is blind: its M1.e and Mn.e rules flag
+no space under the rule between two wide lines, only between a wide and a narrow one
+(`signoff/pending`, kit_drc_wide_space).
+
 ## Trim procedure (production)
 
 At 1.2 V and 27 °C, at the part's process, with Vtune held at V_trim = 0.65 V (the tuning
@@ -125,7 +163,7 @@ The procedure is `mirto.trim.trim`; the `cover` and `hop` benches run it on the 
 
 ## Set-up and the two commands
 
-Tools this project needs, found on the machine's PATH: ngspice 45, xschem, Yosys, Icarus
+Tools this project needs, found on the machine's PATH: ngspice 45, xschem, Magic, Yosys, Icarus
 Verilog, Python 3.11 with `venv`, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -137,17 +175,15 @@ off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 (power-up, both bands trimmed and written through the logic, a hop to the high band and back:
 both bands' frequencies, each hop's settling time and least envelope), `swing` (differential
 peak at the divider input, both bands) and `power` (the macro's supply power). The hop is the
-longest (about 25 min on an idle machine: its whole-circuit run is ~430 k points at ~3 ms a
-point), so `make main` does not yet finish within 15 minutes. `make check` is what CI runs
-(`.ci/run`); it prints `signoff/pending` at the end.
+longest: its trims and a whole-circuit run of ~225 k points (reltol 5e-4, doc/failures.md 49)
+took 19 min beside other runs (`signoff sim` at tt, schematic core, 2026-12-25); on an idle
+machine it is expected near the 15 minutes asked of `make main`, which was not timed alone.
+`make check` is what CI runs (`.ci/run`); it prints `signoff/pending` at the end.
 
-Outside CI: `make hop-halving` (the hop at half its step, for its integration error),
-`make push-shares CORNER=tt` (the pushing-share table, doc/pushing.md) and `make crossings`
-(each block's shortest bench at the crossings, doc/crossings.md). After `make layout`:
-`make layout-rules` (two of the kit's rules measured on the core's GDS as datasheet figures,
-build/layout/rules.txt: LU.b's worst N+ to substrate-tie distance and the least space beside
-wide lines on Metal1-5 and TopMetal2; the gate stays signoff's DRC) and `make layout-png`
-(doc/mirto_core_layout.png).
+Outside CI: `make hop-halving` (the hop at half its step bound and reltol 1e-4, for its
+integration error), `make push-shares CORNER=tt` (the pushing-share table, doc/pushing.md) and `make crossings`
+(each block's shortest bench at the crossings, doc/crossings.md); `make layout-png` (the core's
+picture, doc/mirto_core_layout.png).
 
 ## Layout of the repository
 
@@ -158,7 +194,8 @@ wide lines on Metal1-5 and TopMetal2; the gate stays signoff's DRC) and `make la
 | `rtl/` | `mirto_ctrl.sv` (the control logic), its Yosys script and make rules |
 | `tb/` | plain-deck benches: `coil.sp`, `osc.sp`, `por.sp`, `div.sp`, `bsw_loop.sp`, `bsw_dc.sp`, the bench load `cml_div2.spice`; `tb/blocks/` block decks; `tb/crossings/` the crossings configuration |
 | `mirto/` | Python: measurements (`wave`, `coil`, `tank`, `trim`, `startup`), short runs (`vco`), whole-circuit decks (`whole`), the command benches (`bench_*`: cover, short, startup, hop, tail) and the pushing-share diagnostic (`push_shares`) |
-| `tests/` | pytest tests of the measurements; inputs in `tests/cases/` |
-| `signoff/` | `mirto.toml` (every row), `mirto.limits.toml` (locked copy), `pending` |
-| `doc/` | `design_review.rst`, `failures.md`, `pushing.md` (pushing shares), `crossings.md` |
+| `layout/` | `mirto_core.tcl` (the core drawn in Magic), `fix_gds.py`, `extract_core.py` (the core's extraction with its varicaps), `tank_cap.sp` (the core's own row) |
+| `tests/` | pytest tests of the measurements; inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | `mirto.toml` (every row), `mirto_core.toml` (the drawn core, kind analog), `mirto.limits.toml` (locked copy), `pending` |
+| `doc/` | `design_review.rst`, `failures.md`, `pushing.md` (pushing shares), `crossings.md`, `mirto_core_layout.png` (made by `scripts/layout_png.py`) |
 | `scripts/` | `ng` (one deck with the kit), `ci_record.py` (points and run times of each bench of a signoff run), `layout_rules.py` (LU.b and wide-line space figures of a GDS), `layout_png.py` (a PNG of a GDS in the kit's colours) |

@@ -362,10 +362,19 @@ Each entry: what failed, in which run, its cause and its fix.
 57. **signoff sim runs every point of a bench at once** (`signoff sim signoff/mirto.toml swing`
     and `cover` at tt started 11 ngspice runs side by side, over the two-process share). Killed
     by id and rerun with `-j 1`; `signoff run -j 1` for the core's configuration (32 s).
-58. **The drawn core's tank re-centred** (entries 55-56). The wiring adds ~76 fF across p-n at
-    the low band's centre and lowers the bank's step by ~20% (the off switches' strip coupling):
-    1/f^2 = a + b code gave a 11.6% higher a and a 20% smaller b than the schematic with its
-    estimated loads (trim runs at tt: codes 4 / 12 at 3.6972 / 3.5660 GHz, extracted, against
-    3.8769 / 3.6914). Fix: CFA/CFB 8.76 -> 7.16 um (115 -> 77 fF each), which puts f_c back at
-    code ~7 at tt; the core's own row then reads 845.5 / 864.5 / 883.4 fF at ff_hot / tt /
-    ss_cold (`signoff run signoff/mirto_core.toml`, extracted, against at most 903).
+58. **The drawn core's tank re-centred** (entries 55-56). With Magic's netlist as extracted,
+    the wiring added ~76 fF across p-n at the low band's centre and cut the bank's step by ~20%
+    (the off switches' strip coupling): 1/f^2 = a + b code gave a 11.6% higher a and a 20%
+    smaller b than the schematic with its estimated loads (trim runs at tt: codes 4 / 12 at
+    3.6972 / 3.5660 GHz, extracted, against 3.8769 / 3.6914). CFA/CFB 8.76 -> 7.16 um put
+    f_c back at code 7 at tt (`cover`, tt and ss_cold, both temperatures and supplies:
+    3.638-3.939 and 4.651-5.088 GHz, met). That extraction wrote each finger as a device of its
+    own (358 MOS for the schematic's 24), and a CI run on it ran at ~10 ms a point beside seven
+    others (12 cover runs still in their high band after 17 min): it was stopped. The project's
+    extraction now merges parallel fingers back into one device with ng fingers and each net's
+    junction areas summed (layout/extract_core.py), as the schematic and the kit's LVS deck
+    have them. The model then gave 62 fF less across p-n than with one PSP instance a finger
+    (`tank`, tt: 864.5 fF per finger, 802.6 merged with the extracted junctions, 802.2 merged
+    with the kit's own junction formula): the per-finger netlist had overstated the tank. Fix:
+    CFA/CFB 8.48 um (108 fF each): `tank` 840.3 / 865.6 / 890.8 fF at ff_hot / tt / ss_cold
+    (extracted, at most 903).
