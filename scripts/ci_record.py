@@ -23,7 +23,8 @@ def run_figures(run):
         for m in ROWS.finditer(log.read_text(errors="replace")):
             points += int(m.group(1))
             found = True
-    files = [p for p in run.rglob("*") if p.is_file()]
+    # symbolic links left out: a link to the logic's image carries the build's time, not the run's
+    files = [p for p in run.rglob("*") if p.is_file() and not p.is_symlink()]
     times = [p.stat().st_mtime for p in files]
     wall = (max(times) - min(times)) if times else 0.0
     return (points if found else None), wall

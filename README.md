@@ -26,83 +26,89 @@ follow the supply.
 
 ## Results
 
-Figures from the whole CI run of 2026-12-25 (`.ci/run` in a fresh clone on this machine,
-`signoff run signoff/mirto.toml`, every corner: tt 1.2 V 27 °C, ss_cold 1.08 V −20 °C, ff_hot
-1.32 V 85 °C, with each row's `at` points), all from the schematic (xschem leaves netlisted
-with estimated wire loads) or from the coil's lumped model. No layout exists yet, so nothing
-here is from an extracted layout. Every 85 °C run now completes: each deck and command bench
-gives the varactors' well diode the linear temperature update (`altermod
-@...xcv1:dsubw[tlevc]=1`, doc/failures.md 8). Rows marked pending stand in `signoff/pending`
-with their reasons.
+Figures from the whole CI run of 2026-12-25 on commit 65a57f1 (`.ci/run` in a fresh clone on
+this machine, `signoff run signoff/mirto.toml`, every corner: tt 1.2 V 27 °C, ss_cold 1.08 V
+−20 °C, ff_hot 1.32 V 85 °C, with each row's `at` points). The core is simulated from its
+extracted layout (below, "The drawn core"); every other block from its schematic with estimated
+wire loads; the coil from its lumped model (signoff prints "met on the schematic" because
+those blocks are schematics). The schematic column is the earlier CI run of 2026-12-25 (commit
+b864cc6, the whole core as a schematic with estimated loads, before the band-switch driver's
+third attempt), or a rerun named beside it. Every deck gives the varactors' well diode the
+linear temperature update (`altermod @...xcv1:dsubw[tlevc]=1`, doc/failures.md 8). Rows marked
+pending stand in `signoff/pending` with their reasons.
 
-| row (limit) | figure, worst over the corners and `at` points | status |
-|---|---|---|
-| coil Q, all turns, 3.86 GHz (9.7–10.3) | 10.00 (coil model) | met |
-| coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 (coil model) | met |
-| coverage after trim, low band, bottom / top (≤ 3.76 / ≥ 3.86 GHz) | 3.686 / 3.936 GHz (ss_cold, 85 °C, 1.32 V / −20 °C, 1.08 V) | met at every corner and point |
-| coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 GHz (ss_cold 85 °C 1.32 V / tt 85 °C 1.08 V) | met at every corner and point |
-| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | 127 ns at ss_cold, 85 °C (final 456.0 mV against the settled short run's 455.4 mV, 4.338 GHz; `startup` rerun outside CI with the mended bench, 582 k points); the other five points did not finish within `signoff sim`'s 40 min limit beside other runs, and the CI run of 2026-12-25 gave no figure (a bench fault, doc/failures.md 47) | met where measured; judged in the landing run |
-| pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V (ss_cold); 13.2 tt, 11.4 ff_hot | met (stretch missed) |
-| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V (ss_cold); 49.3 tt, 43.7 ff_hot (code 0) | pending |
-| swing at the divider input, low / high (≥ 300 mV) | 485 / 396 mV (ff_hot, 85 °C); 458 / 384 mV after the 220u change | met at every corner and point |
-| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (tt, sample 4) | met |
-| supply power, tt (≤ 16 mW) | 12.21 mW (high band; low band 6.00 mW); 11.81 mW after the 220u change (`power` rerun) | met |
-| main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | met |
-| divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 (ss_cold) | met |
-| off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.647 V (ff_hot, −20 °C), `swing` rerun at the three corners after tail leg 1 went 250u → 220u; 1.672 V in the CI run | met |
-| bank-switch node over the hop (≤ 1.65 V, own row) | 1.585 V (tt) | met |
-| band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV (ff_hot); 0.31 mV over the samples | met |
-| band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns (ss_cold) | met |
-| band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | 80.5–90.6°, 0 rings; no figure at ss_cold 85 °C (loop open) | pending |
-| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.43 % (ss_cold, high band; 1.48 % after the 220u change); samples 1.10–1.44 % | pending |
-| tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % (worst corner; rerun after CI: the CI run's deck lacked the new bsw_rdy port) | met |
-| POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | met at every corner |
-| divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | met at every corner |
-| phase noise, model agreement; logic bench, reset test, flow | not built yet | pending |
+| row (limit) | schematic core | extracted core, worst over corners and `at` points | status |
+|---|---|---|---|
+| coil Q, all turns, 3.86 GHz (9.7–10.3) | 10.00 | 10.00 (coil model) | met |
+| coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 | 5.80 (coil model) | met |
+| coverage after trim, low band, bottom / top (≤ 3.76 / ≥ 3.86 GHz) | 3.686 / 3.936 | 3.685 (ss_cold, 85 °C, 1.32 V) / 3.940 (tt, −20 °C, 1.08 V) | met |
+| coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 | 4.701 (ss_cold, 85 °C, 1.32 V) / 5.064 (tt, 85 °C, 1.08 V) | met |
+| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | 127 ns (ss_cold, 85 °C; rerun outside CI) | 112.7 ns (ss_cold, 85 °C); 59–106 ns elsewhere | met |
+| pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V | 7.3 MHz/V (ss_cold) | met (stretch missed) |
+| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V | 47.7 MHz/V (ss_cold); 34.9 tt, 25.2 ff_hot (code 0) | pending |
+| swing at the divider input, low / high (≥ 300 mV) | 458 / 384 mV | 448.6 / 396.8 mV (ff_hot, 85 °C) | met |
+| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (sample 4) | 481.8–552.0 mV on samples 1–4; sample 5 stopped on the drive guard (doc/failures.md 59) | pending |
+| supply power, tt (≤ 16 mW) | 11.81 mW | 11.86 mW (high band; low band 5.56 mW) | met |
+| main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | 3.7959 / 4.8522 GHz (reltol 5e-4: reads ~0.2 / 0.4 % low, doc/failures.md 49) | met |
+| divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 | 2.0000 / 2.0001 | met |
+| off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.647 V | 1.593 V (ff_hot, −20 °C) | met |
+| bank-switch node over the hop (≤ 1.65 V, own row) | 1.585 V | 1.583 V (tt) | met |
+| band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV | 0.20 mV (ff_hot); 0.16 mV over the samples | met |
+| band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns | 224.8 ns (ss_cold) | met |
+| band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | no figure at ss_cold 85 °C | 84.6° (ss_cold, 85 °C), 0 rings | met |
+| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.048 % (tt), 1.018 % (ff_hot); ss_cold no figure (bench time limit, now raised); samples 1.03–1.38 % | pending |
+| tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % | 89.7° / 59.6 ns / 3.3 % | met |
+| POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | the same (no core in its bench) | met |
+| divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | 2.0000 | met |
+| the core's capacitance across p–n, code 8 (≤ 903 fF, `signoff/mirto_core.toml`) | 887.8 fF (no wire loads) | 890.8 fF (ss_cold) | met |
+| phase noise, model agreement; logic bench, reset test, flow | | not built yet | pending |
 
-Each hop's settling time and least envelope (hop bench, tt, CI 2026-12-25): to the high band 176.5 ns to 0.1 % with a least envelope of 3.0 mV (the envelope nearly dies while the pump lifts bsg through the band switch's lossy region); back to the low band 31.2 ns with a least envelope of 34.5 mV (the first build: ~10 mV, R21).
-The hop runs at 8 ps steps (gear's own step while oscillating is ~3.7 ps); its integration
-error comes from `make hop-halving`, not yet run. The pushing shares are in doc/pushing.md.
+Each hop's settling time and least envelope (hop bench, tt, extracted core, same run): to the high
+band 149.7 ns to 0.1 % with a least envelope of 2.8 mV (the envelope nearly dies while the pump
+lifts bsg through the band switch's lossy region); back to the low band 37.6 ns with a least
+envelope of 35.2 mV (the first build: ~10 mV, R21). The whole-circuit runs set their own reltol
+(doc/failures.md 49); the hop's error from `make hop-halving` (schematic core, tt): 3.8077 /
+4.8744 GHz against 3.7988 / 4.8559 at the bench's settings. The pushing shares are in
+doc/pushing.md.
 
 ### CI
 
-One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25: build and 144
-tests, then `signoff run signoff/mirto.toml`: spec 3929 s, faults 310 s, about 72 min in all
-(other runs of this project's were running beside it for part of that time). Verdict then:
-SIGNOFF FAIL, on three counts that were then mended: the start-up bench stopped at once on an
-empty seed variable (fixed; its six points were then rerun outside CI, above), the tail loop
-bench's deck lacked the core's new port bsw_rdy (fixed; rerun at the three corners, met), and
-the pending list still held rows that had come to pass; the pending list was then written from
-that run's report (fixed seeds: its figures are deterministic). The landing run is expected to
-end SIGNOFF OPEN. These times are from that run, of commit b864cc6, before the
-mends above (tail leg 1 at 250u, start-up bench stopping at once); no clean-clone run of the
-final commit was made, and with its six start-up runs (~580 k points each) it is expected to
-take longer, about 90-100 min on 8 cores. Points and run times of that run (`scripts/ci_record.py`; "points" counts
-every ngspice run under the bench, trims and the band-switch driver's settling runs included):
+One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit 65a57f1: build
+(the core drawn and extracted), 174 tests and the layout rules, then `signoff run
+signoff/mirto.toml`: spec 4682 s (78 min), then its faults and `signoff/mirto_core.toml`. Verdict
+then: the spec ended in an error on rows that were not yet on the pending list
+(swing_high_mismatch, sample 5; tail_current_move, whose ss_cold run passed the tail bench's
+20 min limit); both were then listed and the limit raised to 40 min (fixed seeds: the run's
+other figures are deterministic). Points and run times of that run (`scripts/ci_record.py`;
+"points" counts every ngspice run under the bench, trims and the band-switch driver's settling
+runs included; a run's time is from its first file to its last, beside up to seven others):
 
 | bench | runs | points | longest run (min) | CPU (min) |
 |---|---|---|---|---|
-| hop | 1 | 689,508 | 65.9 | 65.9 |
-| osc | 3 | 1,412,155 | 54.8 | 161.4 |
-| cover | 12 | 2,433,561 | 11.3 | 113.1 |
-| push | 3 | 755,295 | 15.7 | 36.7 |
-| swing | 11 | 789,764 | 4.6 | 34.3 |
-| tail | 3 | 364,119 | 6.2 | 15.1 |
-| tailmm | 5 | 338,533 | 2.2 | 10.8 |
-| bswloop | 6 | 333,851 | 1.6 | 9.0 |
-| bswdc | 8 | 322,872 | 0.8 | 6.0 |
-| div | 3 | 163,296 | 0.3 | 0.7 |
-| por | 3 | 38,167 | 1.0 | 2.7 |
-| power | 1 | 30,740 | 1.3 | 1.3 |
+| startup | 6 | 2,428,597 | 36.6 | 183.1 |
+| cover | 12 | 1,980,575 | 21.6 | 156.2 |
+| push | 3 | 641,685 | 29.5 | 49.8 |
+| swing | 11 | 675,010 | 11.9 | 41.8 |
+| osc | 3 | 468,913 | 11.0 | 31.5 |
+| tail | 3 | 384,487 | 19.1 | 30.1 |
+| hop | 1 | 277,775 | 18.4 | 18.4 |
+| tailmm | 5 | 339,857 | 2.9 | 13.8 |
+| bswloop | 6 | 333,808 | 1.5 | 8.4 |
+| bswdc | 8 | 324,161 | 0.9 | 7.1 |
+| por | 3 | 38,167 | 0.8 | 2.2 |
+| power | 1 | 30,857 | 1.3 | 1.3 |
+| div | 3 | 163,296 | 0.2 | 0.7 |
+| tailloop | 3 | 13,573 | 0.1 | 0.2 |
 | coil | 1 | 602 | 0.0 | 0.0 |
-| startup | 6 | (stopped at once in that run; ~320 k points each when run) | | |
-| tailloop | 3 | (stopped at once in that run; ~4.5 k points each) | | |
-| all | | 7.67 M | | 457 |
+| all | | 8.10 M | | 545 |
 
-That is 2.5 times the plan's 3 M points and over its 30 minutes (pending `ci_time`). The
-whole-circuit runs dominate: gear with reltol 1e-4 takes ~3.7 ps steps while the carrier and
-the divider run (the 8 ps bound rarely acts), at ~3-5 ms a point. The longest runs now start
-first (bench order in signoff/mirto.toml).
+That is 2.7 times the plan's 3 M points and 2.6 times its 30 minutes (pending `ci_time`). The
+whole-circuit runs now take about a third of their earlier points (hop 690 k → 278 k, osc
+1.41 M → 0.47 M; start-up ~580 k → ~400 k a run; doc/failures.md 49), and a cover run about half
+(the band-switch driver settled once per corner in a bench process). With eight runs at once a
+point costs ~4 ms here against ~2.3 ms alone, so the spec's 545 CPU-minutes took 78 minutes.
+signoff starts the benches in the order of the specification's rows (cover and start-up first,
+the hop late), which no key of the configuration sets.
 
 ## The drawn core
 

@@ -378,3 +378,11 @@ Each entry: what failed, in which run, its cause and its fix.
     with the kit's own junction formula): the per-finger netlist had overstated the tank. Fix:
     CFA/CFB 8.48 um (108 fF each): `tank` 840.3 / 865.6 / 890.8 fF at ff_hot / tt / ss_cold
     (extracted, at most 903).
+59. **A mismatch sample's high-band short run stops on the drive guard** (`swing`, tt, sample 5,
+    extracted core, CI run of 2026-12-25 on the driver's third attempt, entry 48): bsg - ct
+    read 1.1845 then 1.1816 V in the run against 1.1922 V settled with the driver alone, and
+    again 10.6 mV off after the driver was settled once more at the centre tap the run found
+    (R8 guard: 10 mV). The driver alone settles with ct held still; in the core ct carries the
+    2f ripple, which the third attempt's faster pump and smaller filter follow more (its ripple
+    2.4-2.9 mV with ct's ripple, entry 48). Samples 1-4 met (481.8-552.0 mV). Not mended in this
+    build: row swing_high_mismatch stands in signoff/pending.
