@@ -75,11 +75,13 @@ doc/pushing.md.
 
 One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit 65a57f1: build
 (the core drawn and extracted), 174 tests and the layout rules, then `signoff run
-signoff/mirto.toml`: spec 4682 s (78 min), then its faults and `signoff/mirto_core.toml`. Verdict
-then: the spec ended in an error on rows that were not yet on the pending list
-(swing_high_mismatch, sample 5; tail_current_move, whose ss_cold run passed the tail bench's
-20 min limit); both were then listed and the limit raised to 40 min (fixed seeds: the run's
-other figures are deterministic). Points and run times of that run (`scripts/ci_record.py`;
+signoff/mirto.toml`: spec 4682 s (78 min), faults 400 s (buf_tail_tenth caught), about 90 min
+in all. Verdict then: SIGNOFF FAIL, on one row not yet on the pending list, swing_high_mismatch
+(sample 5), which was then listed (fixed seeds: the run's figures are deterministic); the tail
+bench's ss_cold run passed its 20 min limit (no figure; tail_current_move was pending), and that
+limit is now 40 min. `make check` stops at the first configuration that fails, so that run did
+not reach `signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC,
+LVS, pex, the tank row, the layout fault; ~40 s). Points and run times of that run (`scripts/ci_record.py`;
 "points" counts every ngspice run under the bench, trims and the band-switch driver's settling
 runs included; a run's time is from its first file to its last, beside up to seven others):
 
