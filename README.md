@@ -56,7 +56,7 @@ pending stand in `signoff/pending` with their reasons.
 | band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV | 0.20 mV (ff_hot); 0.16 mV over the samples | met |
 | band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns | 224.8 ns (ss_cold) | met |
 | band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | no figure at ss_cold 85 °C | 84.6° (ss_cold, 85 °C), 0 rings | met |
-| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.048 % (tt), 1.018 % (ff_hot); ss_cold no figure (bench time limit, now raised); samples 1.03–1.38 % | pending |
+| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.048 % (tt), 1.018 % (ff_hot); ss_cold no figure (bench time limit, now doubled); samples 1.03–1.38 % | pending |
 | tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % | 89.7° / 59.6 ns / 3.3 % | met |
 | POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | the same (no core in its bench) | met |
 | divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | 2.0000 | met |
@@ -78,8 +78,8 @@ One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, comm
 signoff/mirto.toml`: spec 4682 s (78 min), faults 400 s (buf_tail_tenth caught), about 90 min
 in all. Verdict then: SIGNOFF FAIL, on one row not yet on the pending list, swing_high_mismatch
 (sample 5), which was then listed (fixed seeds: the run's figures are deterministic); the tail
-bench's ss_cold run passed its 20 min limit (no figure; tail_current_move was pending), and that
-limit is now 40 min. `make check` stops at the first configuration that fails, so that run did
+bench's ss_cold run passed its 20 min limit (no figure; tail_current_move is pending), and a
+start-up run took 36.6 of its 40 minutes: every bench's limit is now doubled (`patience = 2`). `make check` stops at the first configuration that fails, so that run did
 not reach `signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC,
 LVS, pex, the tank row, the layout fault; ~40 s). Points and run times of that run (`scripts/ci_record.py`;
 "points" counts every ngspice run under the bench, trims and the band-switch driver's settling
