@@ -73,17 +73,19 @@ doc/pushing.md.
 
 ### CI
 
-One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit 65a57f1: build
-(the core drawn and extracted), 174 tests and the layout rules, then `signoff run
-signoff/mirto.toml`: spec 4682 s (78 min), faults 400 s (buf_tail_tenth caught), about 90 min
-in all. Verdict then: SIGNOFF FAIL, on one row not yet on the pending list, swing_high_mismatch
+One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit 65a57f1:
+build (the core drawn and extracted), 174 tests and the layout rules, then `signoff run
+signoff/mirto.toml`: spec 4682 s (78 min), faults 400 s (buf_tail_tenth caught), about 90 min in
+all. Verdict then: SIGNOFF FAIL, on one row not yet on the pending list, swing_high_mismatch
 (sample 5), which was then listed (fixed seeds: the run's figures are deterministic); the tail
 bench's ss_cold run passed its 20 min limit (no figure; tail_current_move is pending), and a
-start-up run took 36.6 of its 40 minutes: every bench's limit is now doubled (`patience = 2`). `make check` stops at the first configuration that fails, so that run did
-not reach `signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC,
-LVS, pex, the tank row, the layout fault; ~40 s). Points and run times of that run (`scripts/ci_record.py`;
-"points" counts every ngspice run under the bench, trims and the band-switch driver's settling
-runs included; a run's time is from its first file to its last, beside up to seven others):
+start-up run took 36.6 of its 40 minutes: every bench's limit is now doubled (`patience = 2`).
+`make check` stops at the first configuration that fails, so that run did not reach
+`signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC, LVS, pex,
+the tank row, the layout fault; ~40 s). Points and run times of that run
+(`scripts/ci_record.py`; "points" counts every ngspice run under the bench, trims and the band-
+switch driver's settling runs included; a run's time is from its first file to its last, beside
+up to seven others):
 
 | bench | runs | points | longest run (min) | CPU (min) |
 |---|---|---|---|---|
