@@ -83,9 +83,9 @@ start-up run took 36.6 of its 40 minutes: every bench's limit is now doubled (`p
 `make check` stops at the first configuration that fails, so that run did not reach
 `signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC, LVS, pex,
 the tank row, the layout fault; ~40 s). Points and run times of that run
-(`scripts/ci_record.py`; "points" counts every ngspice run under the bench, trims and the band-
-switch driver's settling runs included; a run's time is from its first file to its last, beside
-up to seven others):
+(`scripts/ci_record.py`; "points" counts every ngspice run under the bench, trims and the
+band-switch driver's settling runs included; a run's time is from its first file to its last,
+beside up to seven others):
 
 | bench | runs | points | longest run (min) | CPU (min) |
 |---|---|---|---|---|
