@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+import netlist_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "mirto_bsw_drv.spice"
 BENCH = ROOT / "tb" / "bsw_loop.sp"
@@ -19,38 +21,9 @@ FIXED = {"vss": "0", "vdd": "vdd", "vref_bsw": "vref", "bsw_on": "vdd", "en_b": 
 BREAK = {("M1", 1): "axb"}
 
 
-def devices(text, prefix):
-    """name -> (nodes, model and parameters) for every line whose name starts with prefix."""
-    found = {}
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith(prefix):
-            continue
-        first_param = next((i for i, w in enumerate(words) if "=" in w), len(words))
-        found[words[0].lower()] = (words[1:first_param - 1], words[first_param - 1:])
-    return found
-
-
 def mismatches(netlist_text, bench_text):
     """The differences between the schematic's regulator and the bench's copy (empty: equal)."""
-    sch = devices(netlist_text, "x")
-    copy = devices(bench_text, "xa")
-    problems = []
-    for name, copy_name in DEVICES.items():
-        if f"x{name.lower()}" not in sch:
-            problems.append(f"{name}: not in the schematic's netlist")
-            continue
-        if copy_name not in copy:
-            problems.append(f"{name}: no {copy_name} in the bench")
-            continue
-        nodes, params = sch[f"x{name.lower()}"]
-        want = [BREAK.get((name, k), FIXED.get(n, f"a{n}")) for k, n in enumerate(nodes)]
-        got_nodes, got_params = copy[copy_name]
-        if got_nodes != want:
-            problems.append(f"{name}: nodes {got_nodes} in the bench, {want} from the schematic")
-        if sorted(p.lower() for p in got_params) != sorted(p.lower() for p in params):
-            problems.append(f"{name}: {got_params} in the bench, {params} in the schematic")
-    return problems
+    return netlist_copy.mismatches(netlist_text, bench_text, DEVICES, "xa", FIXED, "a", BREAK)
 
 
 @pytest.fixture(scope="module")

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+import netlist_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "mirto_bsw_drv.spice"
 DECK = ROOT / "tb" / "blocks" / "bsw_pump.sp"
@@ -17,39 +19,9 @@ NAMES = (["MEN_P", "MEN_N", "MR0C", "MR0D", "MR0A", "MR0B", "MR0S"]
 FIXED = {"vss": "0", "vdd": "vdd", "vref_bsw": "vref", "bsw_on": "on"}
 
 
-def devices(text, prefix):
-    """name -> (nodes, model and parameters) for every line whose name starts with prefix."""
-    found = {}
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith(prefix):
-            continue
-        first_param = next((i for i, w in enumerate(words) if "=" in w), len(words))
-        found[words[0].lower()] = (words[1:first_param - 1], words[first_param - 1:])
-    return found
-
-
 def mismatches(netlist_text, deck_text):
     """The differences between the schematic's pump and the deck's copy (empty: equal)."""
-    sch = devices(netlist_text, "x")
-    copy = devices(deck_text, "xp")
-    problems = []
-    for name in NAMES:
-        key, copy_key = f"x{name.lower()}", f"xp{name.lower()}"
-        if key not in sch:
-            problems.append(f"{name}: not in the schematic's netlist")
-            continue
-        if copy_key not in copy:
-            problems.append(f"{name}: no {copy_key} in the deck")
-            continue
-        nodes, params = sch[key]
-        want = [FIXED.get(n, f"p{n}") for n in nodes]
-        got_nodes, got_params = copy[copy_key]
-        if got_nodes != want:
-            problems.append(f"{name}: nodes {got_nodes} in the deck, {want} from the schematic")
-        if sorted(p.lower() for p in got_params) != sorted(p.lower() for p in params):
-            problems.append(f"{name}: {got_params} in the deck, {params} in the schematic")
-    return problems
+    return netlist_copy.mismatches(netlist_text, deck_text, {n: f"xp{n.lower()}" for n in NAMES}, "xp", FIXED, "p")
 
 
 @pytest.fixture(scope="module")
