@@ -82,8 +82,10 @@ bench's ss_cold run passed its 20 min limit (no figure; tail_current_move is pen
 start-up run took 36.6 of its 40 minutes: every bench's limit is now doubled (`patience = 2`).
 `make check` stops at the first configuration that fails, so that run did not reach
 `signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC, LVS, pex,
-the tank row, the layout fault; ~40 s). Points and run times of that run
-(`scripts/ci_record.py`; "points" counts every ngspice run under the bench, trims and the
+the tank row, the layout fault; ~40 s). The commits after 65a57f1 (the pending list, these docs,
+patience = 2, the scripts' and tests' tidying, the layout picture) had no whole clean-clone run
+in this session; the landing run is the first on the final commit. Points and run times of that
+run (`scripts/ci_record.py`; "points" counts every ngspice run under the bench, trims and the
 band-switch driver's settling runs included; a run's time is from its first file to its last,
 beside up to seven others):
 
