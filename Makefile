@@ -61,10 +61,10 @@ main-%:
 	@signoff sim signoff/mirto.toml $* --corner tt > build/main_$*.log 2>&1 || { cat build/main_$*.log; echo "make main: bench $* failed" >&2; exit 1; }
 	@echo "make main: bench $* done:"; grep -v '^Not a sign-off' build/main_$*.log
 
-# The hop's time-step error: the same run at half the step bound (4 ps) and reltol 1e-4,
-# where gear's step is ~2.6 ps, outside CI (R18).
+# The hop's time-step error: the same run at half the step bound (4 ps) and an eighth of the
+# truncation bound (reltol 1e-4, trtol 2), outside CI (R18).
 hop-halving: all
-	HOP_STEP=4e-12 HOP_RELTOL=1e-4 signoff sim signoff/mirto.toml hop --corner tt | tee build/hop_halving.log
+	HOP_STEP=4e-12 HOP_RELTOL=1e-4 HOP_TRTOL=2 signoff sim signoff/mirto.toml hop --corner tt | tee build/hop_halving.log
 
 # Each block's shortest bench at the specification's crossings, outside CI (doc/crossings.md).
 CROSSINGS := ss_cold_hi ff_hot_lo ss_fastrc ff_slowrc

@@ -12,16 +12,16 @@ through:
   t5  band falls: hop back to the low band;  the run ends at t6
 
 It measures the carrier at V_TRIM in the 25 ns before t5 (high_ghz) and before t6 (low_ghz),
-from interpolated zero crossings of outp - outn at steps of at most 8 ps (25 points a period at
-5 GHz) and reltol 5e-4, where gear's step while oscillating is ~4.7 ps and the carrier reads
-~0.4 % (low band) to ~0.6 % (high band) low; the error is taken from one run at half the step bound and reltol 1e-4, `make
-hop-halving`); each window's two halves must agree within 0.2 %. For each hop it prints the
-settling time to 0.1 % of that final frequency (settle_high_ns, settle_low_ns) and the least
+from interpolated zero crossings of outp - outn, at the whole-circuit runs' integration
+(mirto.whole: trapezoidal, the step held at 8 ps, 25 points a period at 5 GHz; its error from
+one run at half the step bound and an eighth of the truncation bound, `make hop-halving`); each window's two halves must agree within 0.2 %. For each hop it
+prints the settling time to 0.1 % of that final frequency (settle_high_ns, settle_low_ns) and the least
 envelope at the divider input between
 the hop and its window (least_high_mv, least_low_mv; design review R21), and over the whole run
 the largest bank-switch node voltage (vdg_max_v: the hops must not over-volt the off switches),
 the codes and the points simulated. Exits non-zero when a run fails.
-HOP_STEP and HOP_RELTOL (environment) set another step bound and reltol, for that run.
+HOP_STEP, HOP_RELTOL and HOP_TRTOL (environment) set another step bound, reltol and trtol, for
+that run.
 """
 import os
 import sys
@@ -36,7 +36,6 @@ T1 = whole.T_EN
 # the low band starts within 300 ns of t3; the hop up settles in ~180 ns and the hop back in
 # ~30 ns (CI 2026-12-25, tt), each before its 25 ns window
 T = {"t1": T1, "t2": T1 + 60e-9, "t3": T1 + 120e-9, "t4": T1 + 420e-9, "t5": T1 + 720e-9, "t6": T1 + 870e-9}
-RELTOL = 5e-4      # doc/failures.md 49
 BANK = [f"xdut.xana.xcore.{side}{k}" for k in range(4) for side in "ab"]
 WINDOW = 25e-9
 LONGEST_PERIOD = 1 / 3.4e9
@@ -61,7 +60,8 @@ def main():
     netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     step = float(os.environ.get("HOP_STEP", whole.STEP))
-    reltol = float(os.environ.get("HOP_RELTOL", RELTOL))
+    reltol = float(os.environ.get("HOP_RELTOL", whole.RELTOL))
+    trtol = int(os.environ.get("HOP_TRTOL", whole.TRTOL))
     at_trim = folder / "header_trim.spice"
     at_trim.write_text(vco.corner_header(header, vdd=1.2, temp=27))
     codes, points = {}, 0
@@ -78,7 +78,7 @@ def main():
     run = folder / "whole"
     run.mkdir(exist_ok=True)
     text = whole.deck(header, netlist, run, f"hop: low code {lo}, high code {hi}", vco.V_TRIM,
-                      en, band, code_at, t["t6"], saves, vdd, reltol, step=step)
+                      en, band, code_at, t["t6"], saves, vdd, step=step, reltol=reltol, trtol=trtol)
     data = vco.simulate(text, run)
     tt, vo = data["time"], data["v(outp)"] - data["v(outn)"]
     try:

@@ -3,14 +3,14 @@
 At the corner (its supply and temperature, `at` points included), for code 15 and Vtune 0.15 V:
   1. a settled short run of mirto_analog (mirto.vco, 80 points a period) gives the steady
      differential amplitude at the divider input, made by this bench at this point (design
-     review R17, R19); the whole run, at steps of at most 8 ps and reltol 5e-4 (gear's step
-     while oscillating ~4.7 ps), reads the carrier ~0.4% low (doc/failures.md 49);
+     review R17, R19);
   2. the whole circuit (mirto.whole) from a VDD ramp: band 1 and trim 15 on the pins from the
      ramp's end, en rising at T_EN, which writes code 15 for the high band and turns the core,
      its tail and the band-switch boost on; the only kick is noise across the tank for the
      first 500 ns after en, a PWL of Gaussian samples every 50 ps seeded by SIGNOFF_SEED, sized
      from the tank's .noise run (tb/blocks/tank_noise.sp: 1.16e-11 A/rtHz, so sigma 1.16 uA at
-     50 ps); the run ends 1.4 us after en. (trrandom's steps set a breakpoint every 50 ps for
+     50 ps); the run ends 1.4 us after en, at the whole-circuit runs' integration (mirto.whole:
+     trapezoidal, steps of 8 ps while oscillating). (trrandom's steps set a breakpoint every 50 ps for
      the whole run, which held the step near 2 ps and doubled the points.)
 t90 counts from the en edge to 90% of the steady amplitude (mirto.startup.t90 with that
 reference); the run fails unless every period's peak in its last 100 ns lies within 2% of the
@@ -28,7 +28,6 @@ from . import startup, vco, wave, whole
 CODE, VTUNE = 15, 0.15
 T_RUN = 1.4e-6      # after en
 KICK_DT, KICK_SIGMA, KICK_S = 50e-12, 1.16e-6, 500e-9
-RELTOL = 5e-4       # the whole run's (doc/failures.md 49)
 
 
 def kick(t_en, seed):
@@ -55,7 +54,7 @@ def main():
     t_en = whole.T_EN
     text = whole.deck(header, netlist, run, f"startup: high band, code {CODE}, Vtune {VTUNE} V", VTUNE,
                       en=[(t_en, 1)], band=[(whole.T_RAMP, 1)], code_at=[(0.0, 0), (whole.T_RAMP, CODE)],
-                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd, reltol=RELTOL,
+                      t_stop=t_en + T_RUN, saves="v(outp) v(outn)", vdd=vdd,
                       extra=kick(t_en, seed))
     data = vco.simulate(text, run)
     t, vo = data["time"], data["v(outp)"] - data["v(outn)"]

@@ -60,10 +60,11 @@ def move_run(header, netlist, analog, band, folder):
 
 
 def move_run_once(header, netlist, analog, band, folder, settle):
-    state, vct = None, 0.53
+    state = None
     for attempt in range(2 if band == 1 else 1):
         if band == 1:
-            state = vco.bsw_state(header, netlist, vct, Path(folder) / f"bsw{attempt}")
+            state = (vco.first_state(header, netlist, Path(folder) / "bsw0") if attempt == 0
+                     else vco.bsw_state(header, netlist, vct, Path(folder) / "bsw1"))
         text = vco.deck(header, netlist, band, CODE, VTUNE, settle=settle, state=state)
         swaps = [(f".include {ROOT}/spice/mirto_analog.spice", f".include {analog}"),
                  ("\nxdut vdd 0 ", "\nxdut vddc vdd 0 "), (" mirto_analog\n", " mirto_analog_vc\n"),
@@ -81,6 +82,8 @@ def move_run_once(header, netlist, analog, band, folder, settle):
             if attempt == 1 or band == 0:
                 raise
             vct = error.vct_v
+    if band == 1:
+        vco.held(header, netlist, state, run.vct_v)
     t = data["time"]
     w = t >= settle
     itail = float(-np.trapezoid(data["i(vddc)"][w], t[w]) / (t[-1] - t[w][0]))

@@ -234,6 +234,9 @@ def bsw_nodes(netlist):
 
 
 _SETTLED = {}   # (header, netlist, vct): the driver's settled state, within one bench process
+_STARTED = {}   # (header, netlist): the settled state that the last high-band run started from
+                # and held its drive guard with, within one bench process
+_VCT = {"last": 0.53}   # the centre tap of the last high-band run that held it, any header
 
 
 def bsw_state(header, netlist, vct, folder):
@@ -286,19 +289,33 @@ quit
     return state
 
 
+def first_state(header, netlist, folder):
+    """The driver state that a high-band run starts from: the one that the last high-band run of
+    this bench process at the same header held its drive guard with, or else the driver settled
+    alone at the centre tap of the last run that held it (0.53 V before any)."""
+    state = _STARTED.get((str(header), str(netlist)))
+    return state if state is not None else bsw_state(header, netlist, _VCT["last"], folder)
+
+
+def held(header, netlist, state, vct):
+    """Record a high-band run that held its drive guard, started from state, at centre tap vct."""
+    _STARTED[(str(header), str(netlist))] = state
+    _VCT["last"] = vct
+
+
 def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None):
     """One short run: deck, ngspice, figures; with probes, also the waveforms.
 
-    A high-band run first settles the band-switch driver alone at a centre tap of 0.53 V; if the
-    run then finds the drive still moving, it settles the driver again at the centre tap that the
-    run found, and runs once more."""
+    A high-band run starts from first_state; if the run then finds the drive off, it settles the
+    driver again at the centre tap that the run found, and runs once more."""
     folder = Path(folder)
-    state, vct, points = None, 0.53, 0
+    state, points = None, 0
     attempt, tries = 0, iter(SETTLE_S)
     settle = next(tries)
     while True:
         if band == 1 and state is None:
-            state = bsw_state(header, netlist, vct, folder / f"bsw{attempt}")
+            state = (first_state(header, netlist, folder / "bsw0") if attempt == 0
+                     else bsw_state(header, netlist, vct, folder / "bsw1"))
         data = simulate(deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state, tmax=tmax),
                         folder)
         points += len(data["time"])
@@ -315,5 +332,7 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None):
             settle = next(tries, None)
             if settle is None:
                 raise
+    if band == 1:
+        held(header, netlist, state, run.vct_v)
     run = dataclasses.replace(run, points=points)
     return (run, data) if probes else run

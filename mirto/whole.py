@@ -4,15 +4,19 @@ in d_cosim, drivers, every analog block) from a VDD ramp, with the bench's pins.
 The bench around the macro: VDD ramps 0 to {vdd} in 100 ns (the divider load has a supply of its
 own, so that i(vdd) is the macro's alone); ibias 50 uA through 1 Mohm || 1 pF; the divider's own
 100 uA; Vtune through 10 kohm with 1 pF; en, band and trim through 1 kohm with 100 ps edges.
-Steps: at most STEP (25 points a period at 5 GHz), as the plan allows for whole-circuit runs.
-Each bench sets the run's reltol: gear's step while oscillating follows reltol, not trtol
-(tt, low band: 2.6 ps at 1e-4, 3.8 ps at 3e-4, 6.0 ps at 1e-3), and the carrier reads low by
-about 0.12%, 0.26% and 0.63% (doc/failures.md 49).
+Integration: trapezoidal, reltol 2.5e-4 and trtol 8 (ngspice lowers trtol to 1 wherever an
+XSPICE device such as d_cosim sits, unless `set xtrtol` says otherwise), so that the truncation
+bound trtol * reltol = 2e-3 leaves the step at the plan's bound STEP while oscillating (25
+points a period at 5 GHz). Tested on the start-up deck (tt, code 15, 350 ns after en, extracted
+core): gear at reltol 5e-4 and trtol 1 (the earlier setting) took 129.7 k points with 21 k
+rejected and read the carrier 4.4833 GHz; trap at 5e-4 / 1: 108.8 k, 4.4938 GHz; this setting:
+81.4 k points, 35 rejected, 4.4871 GHz; t90 within 0.3 ns of each other (doc/failures.md 60).
 """
 from . import vco
 
 EDGE = 100e-12
 STEP = 8e-12
+RELTOL, TRTOL = 2.5e-4, 8
 T_RAMP = 100e-9
 T_EN = 300e-9      # first enable: within 300 ns of the ramp's start (the reset releases before)
 
@@ -39,11 +43,11 @@ def top(folder):
     return path
 
 
-def deck(header, netlist, folder, title, vtune, en, band, code_at, t_stop, saves, vdd, reltol, extra="",
-         step=STEP):
+def deck(header, netlist, folder, title, vtune, en, band, code_at, t_stop, saves, vdd, extra="",
+         step=STEP, reltol=RELTOL, trtol=TRTOL):
     """A whole-circuit deck. en, band: [(time, 0|1), ...]; code_at: [(time, code), ...] on the
-    trim pins; saves: the vectors written to run.txt; reltol: this run's; extra: more bench
-    lines (a kick); step: the largest time step."""
+    trim pins; saves: the vectors written to run.txt; extra: more bench lines (a kick); step:
+    the largest time step; reltol, trtol: another integration tolerance (a step-halving run)."""
     trims = []
     for bit in (3, 2, 1, 0):
         levels = [(max(time, 1e-9), (code >> bit) & 1) for time, code in code_at]
@@ -73,11 +77,12 @@ rband bands band 1k
 xdut vdd 0 en band trim3 trim2 trim1 trim0 ibias vtune outp outn mirto
 xdiv vddl 0 ibd outp outn cml_div2
 {extra}
-.option reltol={reltol:.3g}
+.option method=trap reltol={reltol:.3g}
 .tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
 .control
 save {saves}
 {vco.varactor_update("xdut.xana.")}
+set xtrtol={int(trtol)}
 run
 set wr_singlescale
 set wr_vecnames

@@ -9,13 +9,14 @@
 * releases before en (300 ns); the low band then has 300 ns to start and the divider to lock
 * (doc/failures.md 10), the high band 350 ns after the band change (the band-switch drive
 * settles within 300 ns, row bsw_drive_settle); the run ends at its last window.
-* Steps: at most 8 ps (25 points a period at 5 GHz), and reltol 1e-3 in this run: gear's step
-* is then ~6 ps while oscillating (2.6 ps at 1e-4), and it reads the carrier ~0.5% lower
-* (doc/failures.md 49); the ratio is read from one run and does not depend on it.
+* Integration as every whole-circuit run (mirto/whole.py): trapezoidal, reltol 2.5e-4 and trtol 8
+* (set xtrtol: ngspice lowers trtol to 1 beside d_cosim), so that the step stays at its 8 ps
+* bound (25 points a period at 5 GHz) while oscillating (doc/failures.md 60); the ratio is read
+* from one run and does not depend on it.
 .include ../spice/mirto.spice
 .include cml_div2.spice
 .param ten1=300n ten2=650n tend=1030n tr=100p
-.option reltol=1e-3
+.option method=trap reltol=2.5e-4
 vdd vdd 0 pwl(0 0 100n {vdd})
 vddl vddl 0 pwl(0 0 100n {vdd})
 iib 0 ibias dc 50u
@@ -48,6 +49,7 @@ save v(outp) v(outn) v(xdiv.sq) v(xdiv.sqn)
 * the varactors' well diodes: linear temperature update (doc/failures.md 8)
 altermod @xdut.xana.xcore.xcv1:dsubw[tlevc]=1
 altermod @xdut.xana.xcore.xcv2:dsubw[tlevc]=1
+set xtrtol=8
 run
 let vo = v(outp) - v(outn)
 let vq = v(xdiv.sq) - v(xdiv.sqn)

@@ -386,3 +386,22 @@ Each entry: what failed, in which run, its cause and its fix.
     2f ripple, which the third attempt's faster pump and smaller filter follow more (its ripple
     2.4-2.9 mV with ct's ripple, entry 48). Samples 1-4 met (481.8-552.0 mV). Not mended in this
     build: row swing_high_mismatch stands in signoff/pending.
+
+## CI time
+
+60. **Whole-circuit runs at trtol 1** (start-up deck, tt, code 15, Vtune 0.15 V, extracted core,
+    run to 350 ns after en, one ngspice each): ngspice sets trtol to 1 for the whole circuit
+    wherever an XSPICE device sits (d_cosim: "Reducing trtol to 1 for xspice 'A' devices"),
+    which is why trtol never moved the whole runs' step (entry 49). The runs' points and carrier:
+    gear, reltol 5e-4, trtol 1 (the setting of entry 49): 129.7 k points (21.4 k rejected),
+    4.4833 GHz; gear 1e-3: 112.9 k, 4.4674; gear 1e-4 with `set xtrtol=7`: 120.9 k, 4.4768;
+    trap 5e-4: 108.8 k (7.7 k rejected), 4.4938; trap 1e-3: 100.8 k, 4.4909; trap 2e-3: 81.4 k
+    (36 rejected), 4.4871; trap, reltol 2.5e-4, `set xtrtol=8`: 81.4 k (35 rejected), 4.4871
+    GHz, 3.2 Newton iterations a point against 3.6. The envelope 340 ns after en read 0.4827-
+    0.4879 V and the time to 0.3 V 61.7-62.2 ns in every case. 37.5 k of each run's points lie
+    before en (the 8 ps bound over 300 ns). Fix: every whole-circuit run (start-up, hop, osc)
+    integrates trapezoidally at reltol 2.5e-4 and trtol 8 (a truncation bound of 2e-3, with the
+    Newton tolerance kept tight): the step then sits at the plan's 8 ps bound while oscillating
+    (25 points a period at 5 GHz, R18), and a start-up run takes ~212 k points (373 k before,
+    `signoff sim startup --corner tt --at temp=27`). `make hop-halving` takes the error at 4 ps,
+    reltol 1e-4, trtol 2.
