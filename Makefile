@@ -56,9 +56,10 @@ check: all test layout-rules signoff
 # The three benches run side by side (one core each); each says when it starts and ends.
 main: all
 	@$(MAKE) --no-print-directory -j3 main-hop main-swing main-power
+# the typical corner alone: no mismatch samples (--samples 0), which `make check` runs
 main-%:
 	@echo "make main: running bench $* at tt ..."
-	@signoff sim signoff/mirto.toml $* --corner tt > build/main_$*.log 2>&1 || { cat build/main_$*.log; echo "make main: bench $* failed" >&2; exit 1; }
+	@signoff sim signoff/mirto.toml $* --corner tt --samples 0 > build/main_$*.log 2>&1 || { cat build/main_$*.log; echo "make main: bench $* failed" >&2; exit 1; }
 	@echo "make main: bench $* done:"; grep -v '^Not a sign-off' build/main_$*.log
 
 # The hop's time-step error: the same run at half the step bound (4 ps) and an eighth of the

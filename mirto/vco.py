@@ -6,8 +6,9 @@ periods at >= 80 points a period. It fails (RunError) when ngspice fails, when t
 gate drive ends more than 10 mV off the value that the driver settles at alone, or when the
 frequency lies on the wrong side of 4.3 GHz, the gap between the bands (a wrong-band or dead
 run, design review R8). A run whose envelope or frequency still moves by more than 0.2 %
-between the two windows has not settled: it is run again with a longer settling time (twice,
-at most), never accepted unsettled. Benches that use it: cover, push, swing, power, hop's trim.
+between the two windows, or whose band-switch drive still moves by more than 1 mV, has not
+settled: it is run again with a longer settling time (twice, at most), never accepted
+unsettled. Benches that use it: cover, push, swing, power, hop's trim.
 
 The deck is built from the corner's header ($SIGNOFF_HEADER: models, .temp, .param vdd) and
 the cells' netlist ($SIGNOFF_NETLIST), and runs in its own folder.
@@ -29,6 +30,7 @@ V_TRIM = 0.65          # tuning curve's electrical centre at tt (README, 'Trim p
 BSG_CT = 1.2           # regulated band-switch gate drive, bsg - ct, volts
 GAP_HZ = 4.3e9         # between the bands: a low-band run lies below it, a high-band run above
 SETTLE_S = (10e-9, 30e-9, 70e-9)   # settling before the windows: first try, then longer reruns
+DRIVE_DRIFT_V = 1e-3   # the band-switch drive's move between the two windows of a settled run
 
 
 class RunError(RuntimeError):
@@ -202,6 +204,10 @@ def measure(data, band, settle=10e-9, settled=None):
         raise DriftError(f"frequency still moves: {f1 / 1e9:.5f} GHz then {f2 / 1e9:.5f} GHz")
     drive = data["v(xdut.bsg)"] - data["v(xdut.ct)"]
     first, last = float(np.mean(drive[(t >= settle) & (t < mid)])), float(np.mean(drive[t >= mid]))
+    if band == 1 and abs(last - first) > DRIVE_DRIFT_V:
+        # the high band's carrier moves ~0.5 MHz per mV of drive (R22): a run whose drive still
+        # moves reads a carrier that is not the settled one
+        raise DriftError(f"band-switch drive still moves: {first:.4f} V then {last:.4f} V")
     target = BSG_CT if settled is None else settled
     if band == 1 and abs(last - target) > 0.010:
         # R8: a run fails if bsg - ct ends more than 10 mV off its settled value; a drive that
@@ -240,47 +246,36 @@ _VCT = {"last": 0.53}   # the centre tap of the last high-band run that held it,
 
 
 def bsw_state(header, netlist, vct, folder):
-    """Settle the band-switch driver alone (600 ns) with its centre tap held at vct, and return
-    the voltage of each of its inner nodes and of bsg at the end: the starting point of a short
+    """Settle the band-switch driver (600 ns) with the centre tap held at vct, and return the
+    voltage of each of its inner nodes and of bsg at the end: the starting point of a short
     high-band run (second review, case 3: bsg and its filter start from a full settling run).
-    The driver alone sees neither code nor Vtune, so one bench process settles it once for each
-    corner header and centre tap, and its later high-band runs start from that same state."""
+    The settling deck is the short run's own deck, so that a mismatch sample draws the same
+    devices in the same order (the kit draws them as the netlist expands, doc/failures.md 70),
+    with the tank held still (10 ohm across p-n) and ct held by a source; the driver sees
+    neither code nor Vtune, so one bench process settles it once for each corner header and
+    centre tap, and its later high-band runs start from that same state."""
     key = (str(header), str(netlist), round(vct, 4))
     if key in _SETTLED:
         return dict(_SETTLED[key])
     nodes = bsw_nodes(netlist)
-    probes = " ".join(f"v(xbsw.{node})" for node in nodes)
-    text = f"""* band-switch driver settling at vct = {vct:.4f} V
-.include {header}
-.include {netlist}
-vdd vdd 0 dc {{vdd}}
-iib 0 ibias dc 50u
-rib ibias 0 1meg
-cib ibias 0 1p
-* the bias block's tail_on and the driver's bsw_on, from sources through 1 kohm
-von ons 0 dc {{vdd}}
-ron ons on 1k
-xbias vdd 0 ibias on vtg vbn vref_bsw mirto_bias
-* the centre tap, held where the oscillating core puts it
-vct ct 0 dc {vct:.4f}
-xbsw vdd 0 on ct vref_bsw bsg rdy mirto_bsw_drv
-* the band switch (mirto_core's MBS) as the load, its taps at the centre tap
-xmbs ct bsg ct 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
-.tran 20p 600n 0 50p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata run.txt v(bsg) {probes}
-quit
-.endc
-.end
-"""
+    probes = " ".join(f"v(xdut.xbsw.{node})" for node in nodes)
+    text = deck(header, netlist, 1, 8, 0.6)
+    swaps = [(re.search(r"(?m)^\.ic .*$", text)[0],
+              f"* the driver's settling: the tank held still, the centre tap held where the oscillating\n"
+              f"* core puts it\nrhold xdut.p xdut.n 10\nvhold xdut.ct 0 dc {vct:.4f}"),
+             (re.search(r"(?m)^xdiv .*$", text)[0], "* no divider load: it comes after xdut, so the draws stay"),
+             (re.search(r"(?m)^\.tran .*$", text)[0], ".tran 20p 600n 0 50p"),
+             (re.search(r"(?m)^save .*$", text)[0], f"save time v(xdut.bsg) {probes}"),
+             (re.search(r"(?m)^wrdata .*$", text)[0], f"wrdata run.txt v(xdut.bsg) {probes}")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise RunError(f"short-run deck: expected one '{old}'")
+        text = text.replace(old, new)
     data = simulate(text, folder)
     # the last instant of the run, ring and pump nodes included: a consistent running state
     # (their means would put the ring at its balanced midpoint, from which it is slow to start)
-    state = {node: float(data[f"v(xbsw.{node})"][-1]) for node in nodes}
-    state["bsg"] = float(data["v(bsg)"][-1])
+    state = {node: float(data[f"v(xdut.xbsw.{node})"][-1]) for node in nodes}
+    state["bsg"] = float(data["v(xdut.bsg)"][-1])
     state["ct"] = vct
     if state["bsg"] - vct < 0.8:
         # a pump that idles or a driver that never turned on (design review R8)

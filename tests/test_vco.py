@@ -55,6 +55,21 @@ def test_drive_off_its_settled_value_fails(drive):
         vco.measure(run_data(4.88e9, band=1, drive=drive), 1, settled=1.2)
 
 
+@pytest.mark.parametrize("move", [2e-3, -2e-3])
+def test_moving_drive_is_not_settled(move):
+    # the drive ramps by `move` over the run: its two windows differ by ~move/2 > 1 mV
+    d = run_data(4.88e9, band=1)
+    d["v(xdut.bsg)"] = d["v(xdut.bsg)"] + move * 2 * d["time"] / d["time"][-1]
+    with pytest.raises(vco.DriftError, match="drive still moves"):
+        vco.measure(d, 1, settled=1.2)
+
+
+def test_drive_moving_under_1_mv_is_settled():
+    d = run_data(4.88e9, band=1)
+    d["v(xdut.bsg)"] = d["v(xdut.bsg)"] + 1.5e-3 * d["time"] / d["time"][-1]
+    assert vco.measure(d, 1, settled=1.2).bsg_ct_v == pytest.approx(1.2, abs=2e-3)
+
+
 def test_dead_run_fails():
     d = run_data(3.81e9, amp=0.0)
     with pytest.raises(vco.RunError, match="no oscillation"):
