@@ -45,47 +45,27 @@ def analog_copy(folder):
     return path
 
 
-SETTLES = (10e-9, 30e-9, 60e-9)   # a run whose envelope or frequency still moves is run longer
+SETTLES = (10e-9, 30e-9, 60e-9)   # a run whose envelope, frequency or drive still moves is run longer
 
 
 def move_run(header, netlist, analog, band, folder):
-    """One short run with the core on its own supply, settled 10 ns, else 30 or 60 ns when the
-    envelope or frequency still moved; returns (vco.Run, mean core current)."""
-    for settle in SETTLES:
-        try:
-            return move_run_once(header, netlist, analog, band, folder, settle)
-        except vco.RunError as error:
-            if "still moves" not in str(error) or settle == SETTLES[-1]:
-                raise
+    """One short run (mirto.vco, its guards and reruns) with the core on its own supply;
+    returns (vco.Run, mean core current)."""
+    swaps = [(f".include {ROOT}/spice/mirto_analog.spice", f".include {analog}"),
+             ("\nxdut vdd 0 ", "\nxdut vddc vdd 0 "), (" mirto_analog\n", " mirto_analog_vc\n"),
+             ("\nvdd vdd 0 dc {vdd}\n", "\nvdd vdd 0 dc {vdd}\n* the core's own supply: its current is the tail's\nvddc vddc 0 dc {vdd}\n"),
+             ("\nsave time ", "\nsave time i(vddc) "), ("\nwrdata run.txt ", "\nwrdata run.txt i(vddc) ")]
 
-
-def move_run_once(header, netlist, analog, band, folder, settle):
-    state = None
-    for attempt in range(2 if band == 1 else 1):
-        if band == 1:
-            state = (vco.first_state(header, netlist, Path(folder) / "bsw0") if attempt == 0
-                     else vco.bsw_state(header, netlist, vct, Path(folder) / "bsw1"))
-        text = vco.deck(header, netlist, band, CODE, VTUNE, settle=settle, state=state)
-        swaps = [(f".include {ROOT}/spice/mirto_analog.spice", f".include {analog}"),
-                 ("\nxdut vdd 0 ", "\nxdut vddc vdd 0 "), (" mirto_analog\n", " mirto_analog_vc\n"),
-                 ("\nvdd vdd 0 dc {vdd}\n", "\nvdd vdd 0 dc {vdd}\n* the core's own supply: its current is the tail's\nvddc vddc 0 dc {vdd}\n"),
-                 ("\nsave time ", "\nsave time i(vddc) "), ("\nwrdata run.txt ", "\nwrdata run.txt i(vddc) ")]
+    def edit(text):
         for old, new in swaps:
             if text.count(old) != 1:
                 raise vco.RunError(f"short-run deck: expected one '{old.strip()}'")
             text = text.replace(old, new)
-        data = vco.simulate(text, folder)
-        try:
-            run = vco.measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None)
-            break
-        except vco.DriveError as error:
-            if attempt == 1 or band == 0:
-                raise
-            vct = error.vct_v
-    if band == 1:
-        vco.held(header, netlist, state, run.vct_v)
+        return text
+
+    run, data = vco.oscillate(header, netlist, band, CODE, VTUNE, folder, edit=edit, settles=SETTLES, with_data=True)
     t = data["time"]
-    w = t >= settle
+    w = t >= run.settle_s
     itail = float(-np.trapezoid(data["i(vddc)"][w], t[w]) / (t[-1] - t[w][0]))
     if not itail > 0:
         raise vco.RunError(f"{folder}: no tail current ({itail:.3g} A)")

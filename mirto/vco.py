@@ -49,11 +49,13 @@ def band_check(f_hz, band):
 
 
 class DriveError(RunError):
-    """The band-switch drive was not settled; vct_v is the centre tap the run found."""
+    """The band-switch drive ended off its settled value; vct_v is the centre tap the run found,
+    moving whether the drive still moved between the two windows."""
 
-    def __init__(self, message, vct_v):
+    def __init__(self, message, vct_v, moving=False):
         super().__init__(message)
         self.vct_v = vct_v
+        self.moving = moving
 
 
 @dataclasses.dataclass
@@ -65,6 +67,7 @@ class Run:
     idd_a: float         # mean supply current over the windows
     vct_v: float         # centre-tap DC voltage
     points: int          # simulated time points
+    settle_s: float      # the settling time before the windows, of the run measured
 
 
 def corner_header(path, vdd=None, temp=None):
@@ -198,26 +201,27 @@ def measure(data, band, settle=10e-9, settled=None):
     except ValueError as error:
         raise RunError(f"no oscillation to measure: {error}") from None
     band_check(f, band)
+    drive = data["v(xdut.bsg)"] - data["v(xdut.ct)"]
+    first, last = float(np.mean(drive[(t >= settle) & (t < mid)])), float(np.mean(drive[t >= mid]))
+    moving = band == 1 and abs(last - first) > DRIVE_DRIFT_V
+    target = BSG_CT if settled is None else settled
+    if band == 1 and abs(last - target) > 0.010:
+        # R8: a run fails if bsg - ct ends more than 10 mV off its settled value; checked first,
+        # so that a driver settled at another centre tap is settled again before a longer run
+        raise DriveError(f"band-switch drive bsg - ct = {first:.4f} V then {last:.4f} V, not {target:.4f} V settled",
+                         float(np.mean(data["v(xdut.ct)"][t >= settle])), moving)
     if abs(a2 - a1) > 0.002 * a2:
         raise DriftError(f"envelope still moves: {a1:.4f} V then {a2:.4f} V")
     if abs(f2 - f1) > 0.002 * f2:
         raise DriftError(f"frequency still moves: {f1 / 1e9:.5f} GHz then {f2 / 1e9:.5f} GHz")
-    drive = data["v(xdut.bsg)"] - data["v(xdut.ct)"]
-    first, last = float(np.mean(drive[(t >= settle) & (t < mid)])), float(np.mean(drive[t >= mid]))
-    if band == 1 and abs(last - first) > DRIVE_DRIFT_V:
+    if moving:
         # the high band's carrier moves ~0.5 MHz per mV of drive (R22): a run whose drive still
         # moves reads a carrier that is not the settled one
         raise DriftError(f"band-switch drive still moves: {first:.4f} V then {last:.4f} V")
-    target = BSG_CT if settled is None else settled
-    if band == 1 and abs(last - target) > 0.010:
-        # R8: a run fails if bsg - ct ends more than 10 mV off its settled value; a drive that
-        # still moves shows up in the envelope and frequency guards above
-        raise DriveError(f"band-switch drive bsg - ct = {first:.4f} V then {last:.4f} V, not {target:.4f} V settled",
-                         float(np.mean(data["v(xdut.ct)"][t >= settle])))
     window = t >= settle
     idd = float(-np.trapezoid(data["i(vdd)"][window], t[window]) / (end - settle))
     vct = float(np.mean(data["v(xdut.ct)"][window]))
-    return Run(f, (a1 + a2) / 2, swing, last, idd, vct, len(t))
+    return Run(f, (a1 + a2) / 2, swing, last, idd, vct, len(t), settle)
 
 
 def bsw_nodes(netlist):
@@ -298,30 +302,41 @@ def held(header, netlist, state, vct):
     _VCT["last"] = vct
 
 
-def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None):
-    """One short run: deck, ngspice, figures; with probes, also the waveforms.
+def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, edit=None, settles=SETTLE_S,
+              with_data=False):
+    """One short run: deck, ngspice, figures; with probes (or with_data), also the waveforms.
+    edit: a function that changes the deck's text (a bench's own copy); settles: the settling
+    times, first try and longer reruns.
 
     A high-band run starts from first_state; if the run then finds the drive off, it settles the
-    driver again at the centre tap that the run found, and runs once more."""
+    driver again at the centre tap that the run found, and runs once more; a drive still off
+    after that fails the run, unless it still moved, which runs longer."""
     folder = Path(folder)
     state, points = None, 0
-    attempt, tries = 0, iter(SETTLE_S)
+    attempt, tries = 0, iter(settles)
     settle = next(tries)
     while True:
         if band == 1 and state is None:
             state = (first_state(header, netlist, folder / "bsw0") if attempt == 0
                      else bsw_state(header, netlist, vct, folder / "bsw1"))
-        data = simulate(deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state, tmax=tmax),
-                        folder)
+        text = deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state, tmax=tmax)
+        data = simulate(edit(text) if edit else text, folder)
         points += len(data["time"])
         try:
             run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None)
             break
         except DriveError as error:
-            # settle the driver again at the centre tap that the run found, once
-            if attempt == 1 or band == 0:
+            if band == 0:
                 raise
-            attempt, vct, state = 1, error.vct_v, None
+            if attempt == 0:
+                # settle the driver again at the centre tap that the run found, once
+                attempt, vct, state = 1, error.vct_v, None
+            elif error.moving:
+                settle = next(tries, None)
+                if settle is None:
+                    raise
+            else:
+                raise
         except DriftError:
             # not settled: run again, longer (a fixed count of tries)
             settle = next(tries, None)
@@ -330,4 +345,4 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None):
     if band == 1:
         held(header, netlist, state, run.vct_v)
     run = dataclasses.replace(run, points=points)
-    return (run, data) if probes else run
+    return (run, data) if probes or with_data else run

@@ -70,6 +70,22 @@ def test_drive_moving_under_1_mv_is_settled():
     assert vco.measure(d, 1, settled=1.2).bsg_ct_v == pytest.approx(1.2, abs=2e-3)
 
 
+def test_drive_off_is_checked_before_the_drift_guards():
+    # a driver settled at another centre tap: the drive is 30 mV off and still rising, the
+    # envelope still moves; the run must be settled again (DriveError, moving), not run longer
+    d = run_data(4.88e9, band=1, drive=1.17, grow=0.01)
+    d["v(xdut.bsg)"] = d["v(xdut.bsg)"] + 4e-3 * d["time"] / d["time"][-1]
+    with pytest.raises(vco.DriveError) as error:
+        vco.measure(d, 1, settled=1.2)
+    assert error.value.moving and error.value.vct_v == pytest.approx(0.5)
+
+
+def test_drive_off_but_still_is_not_moving():
+    with pytest.raises(vco.DriveError) as error:
+        vco.measure(run_data(4.88e9, band=1, drive=1.185), 1, settled=1.2)
+    assert not error.value.moving
+
+
 def test_dead_run_fails():
     d = run_data(3.81e9, amp=0.0)
     with pytest.raises(vco.RunError, match="no oscillation"):
