@@ -207,11 +207,13 @@ first build's waveforms. Figures below name their run.
      - CPU: the plan's runs summed to 3.6 M points; the hop at 50 points a period was 26 min.
      - serious
      - Whole-circuit runs from en at 300 ns, ended at their last window, with a step bound of
-       8 ps (25 points a period at 5 GHz); gear's step follows reltol, not trtol, so each
-       whole-circuit bench sets its own (hop and start-up 5e-4, osc 1e-3; doc/failures.md 49).
-     - ``make hop-halving`` (4 ps bound, reltol 1e-4; tt, schematic, 2026-12-25): 3.8077 /
-       4.8744 GHz against 3.7988 / 4.8559 at the bench's own settings (0.23 / 0.38 % low);
-       the README's CI record (wall time, longest run, points of each bench).
+       8 ps (25 points a period at 5 GHz), integrated trapezoidally at reltol 2.5e-4 and trtol
+       8 (ngspice sets trtol to 1 beside d_cosim unless ``set xtrtol`` says otherwise), so
+       that the step sits at its bound while oscillating (doc/failures.md 49, 60).
+     - ``make hop-halving`` (4 ps bound, reltol 1e-4, trtol 2; tt, extracted core,
+       2026-12-25): 3.8119 / 4.8727 GHz against 3.8035 / 4.8523 at the bench's own settings
+       (0.22 / 0.42 % low); the README's CI record (wall time, longest run, points of each
+       bench).
    * - R19
      - Start-up: nothing grew for 340-540 ns after en; the envelope crept up with tau ~250 ns,
        and a last-100 ns settling test alone took a still-rising envelope as final.

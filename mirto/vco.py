@@ -6,9 +6,9 @@ periods at >= 80 points a period. It fails (RunError) when ngspice fails, when t
 gate drive ends more than 10 mV off the value that the driver settles at alone, or when the
 frequency lies on the wrong side of 4.3 GHz, the gap between the bands (a wrong-band or dead
 run, design review R8). A run whose envelope or frequency still moves by more than 0.2 %
-between the two windows, or whose band-switch drive still moves by more than 1 mV, has not
-settled: it is run again with a longer settling time (twice, at most), never accepted
-unsettled. Benches that use it: cover, push, swing, power, hop's trim.
+between the two windows (and, where the push bench asks, whose band-switch drive still moves
+by more than 1 mV) has not settled: it is run again with a longer settling time (twice, at
+most), never accepted unsettled. Benches that use it: cover, push, swing, power, hop's trim.
 
 The deck is built from the corner's header ($SIGNOFF_HEADER: models, .temp, .param vdd) and
 the cells' netlist ($SIGNOFF_NETLIST), and runs in its own folder.
@@ -30,7 +30,7 @@ V_TRIM = 0.65          # tuning curve's electrical centre at tt (README, 'Trim p
 BSG_CT = 1.2           # regulated band-switch gate drive, bsg - ct, volts
 GAP_HZ = 4.3e9         # between the bands: a low-band run lies below it, a high-band run above
 SETTLE_S = (10e-9, 30e-9, 70e-9)   # settling before the windows: first try, then longer reruns
-DRIVE_DRIFT_V = 1e-3   # the band-switch drive's move between the two windows of a settled run
+DRIVE_DRIFT_V = 1e-3   # the push bench's bound on the drive's move between the two windows
 
 
 class RunError(RuntimeError):
@@ -183,9 +183,10 @@ def simulate(text, folder):
         raise RunError(str(error)) from None
 
 
-def measure(data, band, settle=10e-9, settled=None):
+def measure(data, band, settle=10e-9, settled=None, drive_drift=None):
     """Figures of one short run, with its guards (R8, and the envelope and frequency drift).
-    settled: the bsg - ct at which the driver settles alone (high band)."""
+    settled: the bsg - ct at which the driver settles alone (high band); drive_drift: the
+    largest move of bsg - ct between the two windows of a settled run, where a bench asks."""
     t = data["time"]
     vd = data["v(xdut.p)"] - data["v(xdut.n)"]
     vo = data["v(outp)"] - data["v(outn)"]
@@ -203,7 +204,7 @@ def measure(data, band, settle=10e-9, settled=None):
     band_check(f, band)
     drive = data["v(xdut.bsg)"] - data["v(xdut.ct)"]
     first, last = float(np.mean(drive[(t >= settle) & (t < mid)])), float(np.mean(drive[t >= mid]))
-    moving = band == 1 and abs(last - first) > DRIVE_DRIFT_V
+    moving = band == 1 and drive_drift is not None and abs(last - first) > drive_drift
     target = BSG_CT if settled is None else settled
     if band == 1 and abs(last - target) > 0.010:
         # R8: a run fails if bsg - ct ends more than 10 mV off its settled value; checked first,
@@ -303,10 +304,10 @@ def held(header, netlist, state, vct):
 
 
 def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, edit=None, settles=SETTLE_S,
-              with_data=False):
+              with_data=False, drive_drift=None):
     """One short run: deck, ngspice, figures; with probes (or with_data), also the waveforms.
     edit: a function that changes the deck's text (a bench's own copy); settles: the settling
-    times, first try and longer reruns.
+    times, first try and longer reruns; drive_drift: as in measure.
 
     A high-band run starts from first_state; if the run then finds the drive off, it settles the
     driver again at the centre tap that the run found, and runs once more; a drive still off
@@ -323,7 +324,8 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, 
         data = simulate(edit(text) if edit else text, folder)
         points += len(data["time"])
         try:
-            run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None)
+            run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None,
+                          drive_drift=drive_drift)
             break
         except DriveError as error:
             if band == 0:

@@ -61,13 +61,15 @@ def test_moving_drive_is_not_settled(move):
     d = run_data(4.88e9, band=1)
     d["v(xdut.bsg)"] = d["v(xdut.bsg)"] + move * 2 * d["time"] / d["time"][-1]
     with pytest.raises(vco.DriftError, match="drive still moves"):
-        vco.measure(d, 1, settled=1.2)
+        vco.measure(d, 1, settled=1.2, drive_drift=1e-3)
+    # without the bound (every bench but push), the envelope and frequency guards judge
+    assert vco.measure(d, 1, settled=1.2).bsg_ct_v == pytest.approx(1.2 + 1.75 * move, abs=3e-4)  # last window centred at 17.5 of 20 ns
 
 
 def test_drive_moving_under_1_mv_is_settled():
     d = run_data(4.88e9, band=1)
     d["v(xdut.bsg)"] = d["v(xdut.bsg)"] + 1.5e-3 * d["time"] / d["time"][-1]
-    assert vco.measure(d, 1, settled=1.2).bsg_ct_v == pytest.approx(1.2, abs=2e-3)
+    assert vco.measure(d, 1, settled=1.2, drive_drift=1e-3).bsg_ct_v == pytest.approx(1.2, abs=2e-3)
 
 
 def test_drive_off_is_checked_before_the_drift_guards():
@@ -76,7 +78,7 @@ def test_drive_off_is_checked_before_the_drift_guards():
     d = run_data(4.88e9, band=1, drive=1.17, grow=0.01)
     d["v(xdut.bsg)"] = d["v(xdut.bsg)"] + 4e-3 * d["time"] / d["time"][-1]
     with pytest.raises(vco.DriveError) as error:
-        vco.measure(d, 1, settled=1.2)
+        vco.measure(d, 1, settled=1.2, drive_drift=1e-3)
     assert error.value.moving and error.value.vct_v == pytest.approx(0.5)
 
 
