@@ -405,3 +405,24 @@ Each entry: what failed, in which run, its cause and its fix.
     (25 points a period at 5 GHz, R18), and a start-up run takes ~212 k points (373 k before,
     `signoff sim startup --corner tt --at temp=27`). `make hop-halving` takes the error at 4 ps,
     reltol 1e-4, trtol 2.
+61. **The high band's pushing read the band-switch drive's start, not the circuit** (`push`,
+    ss_cold, extracted core, this build's first runs). Short runs started from a driver settled
+    at another run's centre tap read bsg - ct 1173.8 / 1183.0 / 1182.8 mV (code 0) and 1188.1 /
+    1173.0 / 1183.7 mV (code 15) at 1.08 / 1.2 / 1.32 V, and pushing_high 97.4 MHz/V (47.7 in the
+    CI run of commit 65a57f1, whose runs started from the driver settled at 0.53 V). In the
+    1.08 V run the drive rose from 1156.2 to 1170.2 mV between the two windows: the envelope and
+    frequency guards (0.2 %) let it through, while the high band moves ~0.5 MHz per mV of drive
+    (R22), 14 mV being ~7 MHz, or ~60 MHz/V over a 0.12 V step. ct carries 62-75 mV of 2f ripple
+    there (125-152 mV peak to peak). Fix: a high-band run whose drive moves more than 1 mV between
+    its windows has not settled and runs longer (10, 30, 70 ns). Then (same corner, same
+    settling deck as before entry 62): bsg - ct 1180.9 / 1182.5 / 1182.8 mV (code 0), 1189.3 /
+    1188.8 / 1188.9 mV (code 15), pushing_high 50.8 MHz/V (code 0) and 37.9 (code 15); tt 29.4 /
+    29.0. The push bench took 356 k points at ss_cold against 230 k (reruns).
+62. **The driver's settling deck drew other devices than the run** (entry 70, found with
+    tb/blocks/bsw_ripple.sp): the kit draws each device's mismatch in the order the netlist
+    expands, so the driver alone (bias block, driver, switch) and the driver inside mirto_analog
+    were two draws of one sample, tens of mV apart. Fix: the settling deck is the short run's
+    own deck, with the tank held still (10 ohm across p-n), ct held by a source and the divider
+    load (after xdut) left out: 13.6 k points, as before. `swing` sample 5's high-band run
+    (code 15, Vtune 0.15 V, tt, extracted core) then held its drive guard: bsg - ct 1.1600 V
+    against its own settled value, 509.1 mV at the divider input.
