@@ -14,7 +14,7 @@
 *    output at this corner and supply, ipump_ua (shunt MSH and MSN plus reference MSR, 300-350 ns).
 * 2. AC loop gain at that operating point. A switching pump has no operating point, so this part
 *    holds a copy of the block's regulator (devices and sizes as in xschem/mirto_bsw_drv.sch:
-*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, MND, MSN, MTH, MTHE, RREF, RREFB, CBP, MSR, MCR, RCT, CCT,
+*    CR, RF1, CM, RF2, RG, MPD, MPD2, MSH, MND, MSN, MTH, MTHE, RREF, RREFB, CBP, MSR, RCT, CCT,
 *    MST, MSS, M1-M4, MOU, MPG, MCL, MQ, MQL, MSL, RZ, CC, the ready comparator's input MC1 on xt
 *    and the wire loads on vp, bi, x, g, o1, nd; tests/test_bsw_loop_copy.py checks the copy
 *    against the netlist), with
@@ -106,8 +106,7 @@ xamthe aths vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xarref abi axt 0 rppd w=0.5u l=491u m=1 b=0
 xarrefb axt ax 0 rppd w=0.5u l=55u m=1 b=0
 xacbp ax abi cap_cmim w=6u l=6u m=1
-xamsr axs vref 0 0 sg13_lv_nmos w=1.145u l=2u ng=1 m=1
-xamcr ax vref axs 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+xamsr ax vref 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 * the ready comparator's input on xt (its tail from vref, enabled)
 xamc1 ac1 axt acn 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xamcp1 ac1 ac1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1

@@ -13,7 +13,7 @@ BENCH = ROOT / "tb" / "bsw_loop.sp"
 # schematic device -> its name in the copy
 DEVICES = {name: f"xa{name.lower()}" for name in
            ("CR", "RF1", "CM", "RF2", "RG", "MPD2", "MPD", "M3", "M4", "MOU", "MPG", "MCL", "MQ", "MQL",
-            "MSL", "M1", "M2", "MST", "MSS", "RZ", "CC", "MSH", "RREF", "RREFB", "CBP", "MSR", "MCR",
+            "MSL", "M1", "M2", "MST", "MSS", "RZ", "CC", "MSH", "RREF", "RREFB", "CBP", "MSR",
             "RCT", "CCT", "MND", "MSN", "MTH", "MTHE")}
 DEVICES |= {"CWVP": "xawvp", "CWBI": "xawbi", "CWX": "xawx", "CWG": "xawg", "CWO": "xawo", "CWND": "xawnd"}
 # nets of the enabled driver in the copy: bsw_on at VDD, en_b at 0, the loop broken at M1's gate

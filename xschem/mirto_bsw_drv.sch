@@ -394,27 +394,19 @@ C {lab_pin.sym} 2450 1080 0 1 {name=lRREFB_m lab=x}
 C {sg13g2_pr/cap_cmim.sym} 2600 1050 0 0 {name=CBP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1020 0 1 {name=lCBP_t lab=x}
 C {lab_pin.sym} 2600 1080 0 1 {name=lCBP_b lab=bi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MSR l=2u w=1.145u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1320 0 1 {name=lMSR_d lab=xs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MSR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1320 0 1 {name=lMSR_d lab=x}
 C {lab_pin.sym} 2280 1350 0 0 {name=lMSR_g lab=vref_bsw}
 C {lab_pin.sym} 2320 1380 0 1 {name=lMSR_s lab=vss}
 C {lab_pin.sym} 2320 1350 0 1 {name=lMSR_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1350 0 0 {name=MCR l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1320 0 1 {name=lMCR_d lab=x}
-C {lab_pin.sym} 1980 1350 0 0 {name=lMCR_g lab=vref_bsw}
-C {lab_pin.sym} 2020 1380 0 1 {name=lMCR_s lab=xs}
-C {lab_pin.sym} 2020 1350 0 1 {name=lMCR_b lab=vss}
-T {MCR 8u/2u on MSR, same gate (self-cascode): MSR's drain xs sits ~60 mV up whatever x is,
-so the reference no longer follows ct through MSR's V_DS: 0.21 -> 0.04 per V of x (DC sweep, tt;
-bsg - ct moved 0.26 V/V with ct before, entry 42). MSR 1.145u keeps 4.33 uA at x = 0.53 V.} 1700 1470 0 0 0.2 0.2 {}
 T {RREF + RREFB (491u + 55u): the tap xt sits 10% of the drop above x, so xt > ct
 once bi - ct > 1.08 V (90% of the final value, at every corner: a ratio of one resistor).} 2240 1240 0 0 0.2 0.2 {}
-T {Reference: MSR 1.145u/2u (under MCR) mirrors 4.33 uA from vref_bsw (the bias block's input diode,
+T {Reference: MSR 1u/2u mirrors 4.33 uA from vref_bsw (the bias block's input diode,
 10u/2u in 5 um fingers at 50 uA); RREF 546u x 0.5u rppd = 277 kOhm, so bi - x = 1.2 V and the loop
 sets x = ct (amplifier offset ~ +1 mV at tt). Tracks no supply.
 Corner spread: rppd sheet 234-286 Ohm/sq (+-10%) and +170 ppm/K;
 the mirrored current -5% (ss, -20 C) to +4% (ff, 85 C), width
-1.145u against the reference's 2u. Product: +3.5% at ss, -20 C with
+1u against the reference's 2u. Product: +3.5% at ss, -20 C with
 res_wcs, -5% at ff, 85 C with res_bcs; with rppd and MOS
 corners crossed the spread reaches +-14%.
 CBP 0.05 pF across RREF: x follows bi at ~0.8 above ~10 MHz. A larger CBP (or RREF's body
