@@ -386,3 +386,33 @@ Each entry: what failed, in which run, its cause and its fix.
     2f ripple, which the third attempt's faster pump and smaller filter follow more (its ripple
     2.4-2.9 mV with ct's ripple, entry 48). Samples 1-4 met (481.8-552.0 mV). Not mended in this
     build: row swing_high_mismatch stands in signoff/pending.
+
+## Band-switch driver, ct ripple
+
+70. **The R8 guard of a mismatch sample compares two different draws** (entry 59). `swing --samples
+    5`, tt, extracted core, this driver (schematic of entry 48): sample 5, code 15 again read 1.1845
+    then 1.1816 V against 1.1922 V settled alone. ct's 2f ripple is not the cause: with 65 mV peak
+    at 9.8 GHz through 50 ohm on ct (the runs' ct: 84-133 mV peak-to-peak at 8.98-10.75 GHz),
+    tb/blocks/bsw_ripple.sp moves the settled bsg - ct by at most +0.36 mV (ss, 85 C, 1.08 V) and
+    by under 0.02 mV at tt, ss -20 C, ff -20/85 C, tt -20/85 C and in 5 samples at tt (the ct sense
+    is already filtered, RCT/CCT, and RG keeps bi out of bsg's ripple). Cause: the kit draws each
+    device's mismatch in the order the netlist expands, from the sample's seed, so the driver in
+    vco.bsw_state's deck (bias block, driver, switch) and the driver inside mirto_analog in the run
+    are different draws (sample 5: MSR delvto +0.30 / +2.66 mV, M1 -0.71 / -2.86 mV, M2 -2.24 /
+    +0.65 mV, settle deck / run deck). The run starts from another circuit's settled state and
+    drifts toward its own: that run redone for 80 ns kept MSR at 4.196 uA and x on ctf while
+    bi - x fell from 1.186 to 1.164 V, and bsg - ct from 1.192 to 1.161 V, still falling. The
+    driver's mismatch spread is +-55 mV (tb/blocks/bsw_ripple.sp, samples 1-5: 1158.6-1267.5 mV),
+    so two draws of one sample differ by tens of mV; samples 1-4 met by chance (drive 1.2 to 8.9
+    mV off). Not mendable in the driver: the settle must draw what the run draws (mirto/vco.py).
+71. **A self-cascode on MSR broke the loop bench** (attempt on entry 42). MCR 8u/2u on MSR
+    1.145u/2u, both gates on vref_bsw: bsg - ct followed ct at 0.051 V/V instead of 0.26
+    (tb/blocks/bsw_ripple.sp, tt: 1207.6 / 1210.2 mV at ct 0.53 / 0.58 V), ripple shift
+    unchanged; `bswdc` met (supply 0.134 / 0.138 / 0.172 mV at tt / ss_cold / ff_hot, settling
+    205 / 225 / 181 ns; 5 samples 0.124-0.132 mV, 190-250 ns). But `bswloop`: ss_cold, 85 C had
+    no crossover at the measured pump point (bsg - ct still 1.208 V in the 300-350 ns window, pump
+    6.09 uA against 6.8 uA before: the cascode holds its 4.3 uA while x is still low in the ramp,
+    where MSR alone gave a few % less, and that corner's pump is already at its limit, entry 48),
+    and at tt, -20 C the AC operating point did not converge (gmin and source stepping failed
+    on the block's pump). Reverted. Open: a cascode on MSR needs the pump headroom at ss, 85 C
+    first (entries 41, 48).
