@@ -22,6 +22,9 @@
 * corner sections (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerDIO; the *_mismatch
 * sections and `.option seed=N` for a sample), `.temp` and `.param vdd` (ss 1.08 V, ff 1.32 V).
 * Points: ~125 k a run; ~3 min a run (tt).
+* Figures (schematic of doc/failures.md entry 48): shift_mv +0.001 at tt, +0.003 / 0.000 at tt
+* -20 / 85 C, +0.018 / +0.358 at ss -20 / 85 C (1.08 V), -0.004 / +0.002 at ff -20 / 85 C (1.32 V),
+* -0.004 to +0.001 in 5 mismatch samples at tt (still_mv 1158.6-1267.5); pp_mv 2.7-3.7.
 
 .include ../../sim/kit_tt.spice
 .include ../../build/xschem/mirto_bsw_drv.spice

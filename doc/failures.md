@@ -403,7 +403,7 @@ Each entry: what failed, in which run, its cause and its fix.
     drifts toward its own: that run redone for 80 ns kept MSR at 4.196 uA and x on ctf while
     bi - x fell from 1.186 to 1.164 V, and bsg - ct from 1.192 to 1.161 V, still falling. The
     driver's mismatch spread is +-55 mV (tb/blocks/bsw_ripple.sp, samples 1-5: 1158.6-1267.5 mV),
-    so two draws of one sample differ by tens of mV; samples 1-4 met by chance (drive 1.2 to 8.9
+    so two draws of one sample differ by tens of mV; samples 1-4 met by chance (drive 0.7 to 8.9
     mV off). Not mendable in the driver: the settle must draw what the run draws (mirto/vco.py).
 71. **A self-cascode on MSR broke the loop bench** (attempt on entry 42). MCR 8u/2u on MSR
     1.145u/2u, both gates on vref_bsw: bsg - ct followed ct at 0.051 V/V instead of 0.26
