@@ -411,11 +411,11 @@ Each entry: what failed, in which run, its cause and its fix.
 71. **A self-cascode on MSR broke the loop bench** (attempt on entry 42). MCR 8u/2u on MSR
     1.145u/2u, both gates on vref_bsw: bsg - ct followed ct at 0.051 V/V instead of 0.26
     (tb/blocks/bsw_ripple.sp, tt: 1207.6 / 1210.2 mV at ct 0.53 / 0.58 V), ripple shift
-    unchanged; `bswdc` met (supply 0.134 / 0.138 / 0.172 mV at tt / ss_cold / ff_hot, settling
+    unchanged (tt, 0.002 mV); `bswdc` met (supply 0.134 / 0.138 / 0.172 mV at tt / ss_cold / ff_hot, settling
     205 / 225 / 181 ns; 5 samples 0.124-0.132 mV, 190-250 ns). But `bswloop`: ss_cold, 85 C had
     no crossover at the measured pump point (bsg - ct still 1.208 V in the 300-350 ns window, pump
-    6.09 uA against 6.8 uA before: the cascode holds its 4.3 uA while x is still low in the ramp,
-    where MSR alone gave a few % less, and that corner's pump is already at its limit, entry 48),
+    6.09 uA against 6.8 uA before; likely the cascode's full 4.3 uA while x is still low in the
+    ramp, where MSR alone gives a few % less, at a corner whose pump is at its limit, entry 48),
     and at tt, -20 C the AC operating point did not converge (gmin and source stepping failed
     on the block's pump). Reverted. Open: a cascode on MSR needs the pump headroom at ss, 85 C
     first (entries 41, 48).
