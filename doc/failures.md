@@ -406,8 +406,10 @@ Each entry: what failed, in which run, its cause and its fix.
     so two draws of one sample differ by tens of mV; samples 1-4 met by chance (drive 0.7 to 8.9
     mV off). Settled instead in the run's own deck (same draws: 1 ohm across p-n, ct held at
     0.5385 V, 600 ns), sample 5's driver sits at 1.1606 V, and the short run from that state read
-    1.1598 then 1.1611 V (0.8 mV off). Not mendable in the driver: the settle must draw what the
-    run draws (mirto/vco.py).
+    1.1598 then 1.1611 V (0.8 mV off). Done so for both high-band runs of samples 1-5 (ct held at
+    each run's own ct), all ten met every guard of vco.measure, 0.1-1.3 mV off their settled
+    drive; sample 5: swing 506.3 mV (code 15) and 568.6 mV (code 0). Not mendable in the driver:
+    the settle must draw what the run draws (mirto/vco.py).
 71. **A self-cascode on MSR broke the loop bench** (attempt on entry 42). MCR 8u/2u on MSR
     1.145u/2u, both gates on vref_bsw: bsg - ct followed ct at 0.051 V/V instead of 0.26
     (tb/blocks/bsw_ripple.sp, tt: 1207.6 / 1210.2 mV at ct 0.53 / 0.58 V), ripple shift
