@@ -385,7 +385,8 @@ Each entry: what failed, in which run, its cause and its fix.
     (R8 guard: 10 mV). The driver alone settles with ct held still; in the core ct carries the
     2f ripple, which the third attempt's faster pump and smaller filter follow more (its ripple
     2.4-2.9 mV with ct's ripple, entry 48). Samples 1-4 met (481.8-552.0 mV). Not mended in this
-    build: row swing_high_mismatch stands in signoff/pending.
+    build: row swing_high_mismatch stood in signoff/pending. The ripple was not the cause: entry
+    70 (two draws of one sample) and its fix, entry 62.
 
 ## CI time
 
@@ -426,3 +427,38 @@ Each entry: what failed, in which run, its cause and its fix.
     load (after xdut) left out: 13.6 k points, as before. `swing` sample 5's high-band run
     (code 15, Vtune 0.15 V, tt, extracted core) then held its drive guard: bsg - ct 1.1600 V
     against its own settled value, 509.1 mV at the divider input.
+
+## Band-switch driver, ct ripple
+
+70. **The R8 guard of a mismatch sample compares two different draws** (entry 59). `swing --samples
+    5`, tt, extracted core, this driver (schematic of entry 48): sample 5, code 15 again read 1.1845
+    then 1.1816 V against 1.1922 V settled alone. ct's 2f ripple is not the cause: with 65 mV peak
+    at 9.8 GHz through 50 ohm on ct (the runs' ct: 84-133 mV peak-to-peak at 8.98-10.75 GHz),
+    tb/blocks/bsw_ripple.sp moves the settled bsg - ct by at most +0.36 mV (ss, 85 C, 1.08 V) and
+    by under 0.02 mV at tt, ss -20 C, ff -20/85 C, tt -20/85 C and in 5 samples at tt (the ct sense
+    is already filtered, RCT/CCT, and RG keeps bi out of bsg's ripple). Cause: the kit draws each
+    device's mismatch in the order the netlist expands, from the sample's seed, so the driver in
+    vco.bsw_state's deck (bias block, driver, switch) and the driver inside mirto_analog in the run
+    are different draws (sample 5: MSR delvto +0.30 / +2.66 mV, M1 -0.71 / -2.86 mV, M2 -2.24 /
+    +0.65 mV, settle deck / run deck). The run starts from another circuit's settled state and
+    drifts toward its own: that run redone for 80 ns kept MSR at 4.196 uA and x on ctf while
+    bi - x fell from 1.186 to 1.164 V, and bsg - ct from 1.192 to 1.161 V, still falling. The
+    driver's mismatch spread is +-55 mV (tb/blocks/bsw_ripple.sp, samples 1-5: 1158.6-1267.5 mV),
+    so two draws of one sample differ by tens of mV; samples 1-4 met by chance (drive 0.7 to 8.9
+    mV off). Settled instead in the run's own deck (same draws: 1 ohm across p-n, ct held at
+    0.5385 V, 600 ns), sample 5's driver sits at 1.1606 V, and the short run from that state read
+    1.1598 then 1.1611 V (0.8 mV off). Done so for both high-band runs of samples 1-5 (ct held at
+    each run's own ct), all ten met every guard of vco.measure, 0.1-1.3 mV off their settled
+    drive; sample 5: swing 506.3 mV (code 15) and 568.6 mV (code 0). Not mendable in the driver:
+    the settle must draw what the run draws (mirto/vco.py).
+71. **A self-cascode on MSR broke the loop bench** (attempt on entry 42). MCR 8u/2u on MSR
+    1.145u/2u, both gates on vref_bsw: bsg - ct followed ct at 0.051 V/V instead of 0.26
+    (tb/blocks/bsw_ripple.sp, tt: 1207.6 / 1210.2 mV at ct 0.53 / 0.58 V), ripple shift
+    unchanged (tt, 0.002 mV); `bswdc` met (supply 0.134 / 0.138 / 0.172 mV at tt / ss_cold / ff_hot, settling
+    205 / 225 / 181 ns; 5 samples 0.124-0.132 mV, 190-250 ns). But `bswloop`: ss_cold, 85 C had
+    no crossover at the measured pump point (bsg - ct still 1.208 V in the 300-350 ns window, pump
+    6.09 uA against 6.8 uA before; likely the cascode's full 4.3 uA while x is still low in the
+    ramp, where MSR alone gives a few % less, at a corner whose pump is at its limit, entry 48),
+    and at tt, -20 C the AC operating point did not converge (gmin and source stepping failed
+    on the block's pump). Reverted. Open: a cascode on MSR needs the pump headroom at ss, 85 C
+    first (entries 41, 48).
