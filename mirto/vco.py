@@ -50,7 +50,8 @@ def band_check(f_hz, band):
 
 class DriveError(RunError):
     """The band-switch drive ended off its settled value; vct_v is the centre tap the run found,
-    moving whether the drive still moved between the two windows."""
+    moving whether the run had not settled (its envelope or frequency moved by more than 0.2 %,
+    or its drive by more than 1 mV, between the two windows)."""
 
     def __init__(self, message, vct_v, moving=False):
         super().__init__(message)
@@ -204,18 +205,19 @@ def measure(data, band, settle=10e-9, settled=None, drive_drift=None):
     band_check(f, band)
     drive = data["v(xdut.bsg)"] - data["v(xdut.ct)"]
     first, last = float(np.mean(drive[(t >= settle) & (t < mid)])), float(np.mean(drive[t >= mid]))
-    moving = band == 1 and drive_drift is not None and abs(last - first) > drive_drift
+    unsettled = (abs(a2 - a1) > 0.002 * a2 or abs(f2 - f1) > 0.002 * f2
+                 or (band == 1 and abs(last - first) > DRIVE_DRIFT_V))
     target = BSG_CT if settled is None else settled
     if band == 1 and abs(last - target) > 0.010:
         # R8: a run fails if bsg - ct ends more than 10 mV off its settled value; checked first,
         # so that a driver settled at another centre tap is settled again before a longer run
         raise DriveError(f"band-switch drive bsg - ct = {first:.4f} V then {last:.4f} V, not {target:.4f} V settled",
-                         float(np.mean(data["v(xdut.ct)"][t >= settle])), moving)
+                         float(np.mean(data["v(xdut.ct)"][t >= settle])), unsettled)
     if abs(a2 - a1) > 0.002 * a2:
         raise DriftError(f"envelope still moves: {a1:.4f} V then {a2:.4f} V")
     if abs(f2 - f1) > 0.002 * f2:
         raise DriftError(f"frequency still moves: {f1 / 1e9:.5f} GHz then {f2 / 1e9:.5f} GHz")
-    if moving:
+    if band == 1 and drive_drift is not None and abs(last - first) > drive_drift:
         # the high band's carrier moves ~0.5 MHz per mV of drive (R22): a run whose drive still
         # moves reads a carrier that is not the settled one
         raise DriftError(f"band-switch drive still moves: {first:.4f} V then {last:.4f} V")

@@ -98,3 +98,10 @@ def test_truncated_run_fails():
     d = {k: v[:40] for k, v in run_data(3.81e9).items()}
     with pytest.raises(vco.RunError):
         vco.measure(d, 0)
+
+
+def test_drive_off_in_an_unsettled_run_is_moving():
+    # the drive is still, but the envelope still grows: a drive off its value is 'moving'
+    with pytest.raises(vco.DriveError) as error:
+        vco.measure(run_data(4.88e9, band=1, drive=1.185, grow=0.01), 1, settled=1.2)
+    assert error.value.moving
