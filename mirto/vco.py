@@ -252,7 +252,7 @@ _STARTED = {}   # (header, netlist): the settled state that the last high-band r
 _VCT = {"last": 0.53}   # the centre tap of the last high-band run that held it, any header
 
 
-def bsw_state(header, netlist, vct, folder):
+def bsw_state(header, netlist, vct, folder, hint=None):
     """Settle the band-switch driver (600 ns) with the centre tap held at vct, and return the
     voltage of each of its inner nodes and of bsg at the end: the starting point of a short
     high-band run (second review, case 3: bsg and its filter start from a full settling run).
@@ -260,25 +260,41 @@ def bsw_state(header, netlist, vct, folder):
     devices in the same order (the kit draws them as the netlist expands, doc/failures.md 70),
     with the tank held still (10 ohm across p-n) and ct held by a source; the driver sees
     neither code nor Vtune, so one bench process settles it once for each corner header and
-    centre tap, and its later high-band runs start from that same state."""
+    centre tap, and its later high-band runs start from that same state.
+    hint: a driver state to start from (.ic, bsg moved with ct), as the whole deck's operating
+    point is hard to find; a deck whose operating point fails starts again from the driver
+    settled alone (doc/failures.md 63)."""
     key = (str(header), str(netlist), round(vct, 4))
     if key in _SETTLED:
         return dict(_SETTLED[key])
     nodes = bsw_nodes(netlist)
     probes = " ".join(f"v(xdut.xbsw.{node})" for node in nodes)
-    text = deck(header, netlist, 1, 8, 0.6)
-    swaps = [(re.search(r"(?m)^\.ic .*$", text)[0],
-              f"* the driver's settling: the tank held still, the centre tap held where the oscillating\n"
-              f"* core puts it\nrhold xdut.p xdut.n 10\nvhold xdut.ct 0 dc {vct:.4f}"),
-             (re.search(r"(?m)^xdiv .*$", text)[0], "* no divider load: it comes after xdut, so the draws stay"),
-             (re.search(r"(?m)^\.tran .*$", text)[0], ".tran 20p 600n 0 50p"),
-             (re.search(r"(?m)^save .*$", text)[0], f"save time v(xdut.bsg) {probes}"),
-             (re.search(r"(?m)^wrdata .*$", text)[0], f"wrdata run.txt v(xdut.bsg) {probes}")]
-    for old, new in swaps:
-        if text.count(old) != 1:
-            raise RunError(f"short-run deck: expected one '{old}'")
-        text = text.replace(old, new)
-    data = simulate(text, folder)
+
+    def settle_deck(start):
+        text = deck(header, netlist, 1, 8, 0.6)
+        ic = ""
+        if start:
+            ic = "\n.ic " + " ".join(f"v(xdut.xbsw.{node})={start[node]:.6g}" for node in nodes)
+            ic += f" v(xdut.bsg)={start['bsg'] - start['ct'] + vct:.6g}"
+        swaps = [(re.search(r"(?m)^\.ic .*$", text)[0],
+                  f"* the driver's settling: the tank held still, the centre tap held where the oscillating\n"
+                  f"* core puts it\nrhold xdut.p xdut.n 10\nvhold xdut.ct 0 dc {vct:.4f}{ic}"),
+                 (re.search(r"(?m)^xdiv .*$", text)[0], "* no divider load: it comes after xdut, so the draws stay"),
+                 (re.search(r"(?m)^\.tran .*$", text)[0], ".tran 20p 600n 0 50p"),
+                 (re.search(r"(?m)^save .*$", text)[0], f"save time v(xdut.bsg) {probes}"),
+                 (re.search(r"(?m)^wrdata .*$", text)[0], f"wrdata run.txt v(xdut.bsg) {probes}")]
+        for old, new in swaps:
+            if text.count(old) != 1:
+                raise RunError(f"short-run deck: expected one '{old}'")
+            text = text.replace(old, new)
+        return text
+
+    try:
+        data = simulate(settle_deck(hint), folder)
+    except RunError:
+        # no operating point from that start (seen at ss with fast R/C): start from the driver
+        # settled alone at this centre tap
+        data = simulate(settle_deck(alone_state(header, netlist, vct, Path(folder) / "alone")), folder)
     # the last instant of the run, ring and pump nodes included: a consistent running state
     # (their means would put the ring at its balanced midpoint, from which it is slow to start)
     state = {node: float(data[f"v(xdut.xbsw.{node})"][-1]) for node in nodes}
@@ -286,8 +302,44 @@ def bsw_state(header, netlist, vct, folder):
     state["ct"] = vct
     if state["bsg"] - vct < 0.8:
         # a pump that idles or a driver that never turned on (design review R8)
-        raise RunError(f"band-switch driver alone settles at bsg - ct = {state['bsg'] - vct:.4f} V: not running")
+        raise RunError(f"band-switch driver settles at bsg - ct = {state['bsg'] - vct:.4f} V: not running")
     _SETTLED[key] = dict(state)
+    _SETTLED["last"] = dict(state)
+    return state
+
+
+def alone_state(header, netlist, vct, folder):
+    """The driver settled alone (bias block, driver, band switch; 600 ns, ct held at vct): a start
+    for bsw_state's deck, not a state for a run (another draw of a mismatch sample)."""
+    nodes = bsw_nodes(netlist)
+    probes = " ".join(f"v(xbsw.{node})" for node in nodes)
+    text = f"""* band-switch driver alone, settling at vct = {vct:.4f} V
+.include {header}
+.include {netlist}
+vdd vdd 0 dc {{vdd}}
+iib 0 ibias dc 50u
+rib ibias 0 1meg
+cib ibias 0 1p
+von ons 0 dc {{vdd}}
+ron ons on 1k
+xbias vdd 0 ibias on vtg vbn vref_bsw mirto_bias
+vct ct 0 dc {vct:.4f}
+xbsw vdd 0 on ct vref_bsw bsg rdy mirto_bsw_drv
+xmbs ct bsg ct 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
+.tran 20p 600n 0 50p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt v(bsg) {probes}
+quit
+.endc
+.end
+"""
+    data = simulate(text, folder)
+    state = {node: float(data[f"v(xbsw.{node})"][-1]) for node in nodes}
+    state["bsg"] = float(data["v(bsg)"][-1])
+    state["ct"] = vct
     return state
 
 
@@ -296,7 +348,7 @@ def first_state(header, netlist, folder):
     this bench process at the same header held its drive guard with, or else the driver settled
     alone at the centre tap of the last run that held it (0.53 V before any)."""
     state = _STARTED.get((str(header), str(netlist)))
-    return state if state is not None else bsw_state(header, netlist, _VCT["last"], folder)
+    return state if state is not None else bsw_state(header, netlist, _VCT["last"], folder, _SETTLED.get("last"))
 
 
 def held(header, netlist, state, vct):
@@ -321,7 +373,7 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, 
     while True:
         if band == 1 and state is None:
             state = (first_state(header, netlist, folder / "bsw0") if attempt == 0
-                     else bsw_state(header, netlist, vct, folder / "bsw1"))
+                     else bsw_state(header, netlist, vct, folder / "bsw1", hint=last_state))
         text = deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state, tmax=tmax)
         data = simulate(edit(text) if edit else text, folder)
         points += len(data["time"])
@@ -333,8 +385,9 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, 
             if band == 0:
                 raise
             if attempt == 0:
-                # settle the driver again at the centre tap that the run found, once
-                attempt, vct, state = 1, error.vct_v, None
+                # settle the driver again at the centre tap that the run found, once, from the
+                # state this run started from
+                attempt, vct, last_state, state = 1, error.vct_v, state, None
             elif error.moving:
                 settle = next(tries, None)
                 if settle is None:

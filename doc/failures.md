@@ -462,3 +462,11 @@ Each entry: what failed, in which run, its cause and its fix.
     and at tt, -20 C the AC operating point did not converge (gmin and source stepping failed
     on the block's pump). Reverted. Open: a cascode on MSR needs the pump headroom at ss, 85 C
     first (entries 41, 48).
+63. **The settling deck found no operating point at ss with fast R/C** (`swing` at the crossing
+    ss_fastrc, high band, code 0, the second settling at ct 0.5708 V): gmin and source stepping
+    and the transient operating point failed in the driver's isolation diode (the first
+    settling, at 0.53 V, had converged). The whole analog deck's operating point, with the
+    pump's ring running, is harder to find than the driver's alone. Fix: the settling deck
+    starts from the state of the last settling (.ic on the driver's nodes, bsg moved with ct),
+    and a deck whose operating point still fails starts from the driver settled alone at the
+    same centre tap (`mirto.vco.alone_state`); that case then settled at bsg - ct 0.967 V.
