@@ -26,7 +26,7 @@ follow the supply.
 
 ## Results
 
-Figures from the whole CI run of 2026-12-25 on commit 65a57f1 (`.ci/run` in a fresh clone on
+Figures from the whole CI run of 2026-12-25 on commit dd320d7 (`.ci/run` in a fresh clone on
 this machine, `signoff run signoff/mirto.toml`, every corner: tt 1.2 V 27 °C, ss_cold 1.08 V
 −20 °C, ff_hot 1.32 V 85 °C, with each row's `at` points). The core is simulated from its
 extracted layout (below, "The drawn core"); every other block from its schematic with estimated
@@ -42,21 +42,21 @@ pending stand in `signoff/pending` with their reasons.
 | coil Q, all turns, 3.86 GHz (9.7–10.3) | 10.00 | 10.00 (coil model) | met |
 | coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 | 5.80 (coil model) | met |
 | coverage after trim, low band, bottom / top (≤ 3.76 / ≥ 3.86 GHz) | 3.686 / 3.936 | 3.685 (ss_cold, 85 °C, 1.32 V) / 3.940 (tt, −20 °C, 1.08 V) | met |
-| coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 | 4.701 (ss_cold, 85 °C, 1.32 V) / 5.064 (tt, 85 °C, 1.08 V) | met |
-| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | 127 ns (ss_cold, 85 °C; rerun outside CI) | 112.7 ns (ss_cold, 85 °C); 59–106 ns elsewhere | met |
+| coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 | 4.700 (ss_cold, 85 °C, 1.32 V) / 5.068 (tt, 85 °C, 1.08 V) | met |
+| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | 127 ns (ss_cold, 85 °C; rerun outside CI) | 112.5 ns (ss_cold, 85 °C); 58.8–105.9 ns elsewhere | met |
 | pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V | 7.3 MHz/V (ss_cold) | met (stretch missed) |
-| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V | 47.7 MHz/V (ss_cold); 34.9 tt, 25.2 ff_hot (code 0) | pending |
-| swing at the divider input, low / high (≥ 300 mV) | 458 / 384 mV | 448.6 / 396.8 mV (ff_hot, 85 °C) | met |
-| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (sample 4) | 481.8–552.0 mV on samples 1–4; sample 5 stopped on the drive guard (doc/failures.md 59) | pending |
-| supply power, tt (≤ 16 mW) | 11.81 mW | 11.86 mW (high band; low band 5.56 mW) | met |
-| main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | 3.7959 / 4.8522 GHz (reltol 5e-4: reads ~0.2 / 0.4 % low, doc/failures.md 49) | met |
-| divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 | 2.0000 / 2.0001 | met |
+| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V | 39.4 MHz/V (ss_cold, code 15); 27.9 tt, 28.8 ff_hot (code 0) | pending |
+| swing at the divider input, low / high (≥ 300 mV) | 458 / 384 mV | 448.6 / 389.4 mV (ff_hot, 85 °C) | met |
+| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (sample 4) | 480.5 mV (sample 4); 480.5–549.9 mV | met |
+| supply power, tt (≤ 16 mW) | 11.81 mW | 11.85 mW (high band; low band 5.56 mW) | met |
+| main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | 3.8035 / 4.8523 GHz (reads 0.22 / 0.42 % low: `make hop-halving`) | met |
+| divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 | 2.0000 / 2.0000 | met |
 | off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.647 V | 1.593 V (ff_hot, −20 °C) | met |
-| bank-switch node over the hop (≤ 1.65 V, own row) | 1.585 V | 1.583 V (tt) | met |
+| bank-switch node over the hop (≤ 1.65 V, own row) | 1.585 V | 1.590 V (tt) | met |
 | band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV | 0.20 mV (ff_hot); 0.16 mV over the samples | met |
 | band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns | 224.8 ns (ss_cold) | met |
 | band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | no figure at ss_cold 85 °C | 84.6° (ss_cold, 85 °C), 0 rings | met |
-| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.048 % (tt), 1.018 % (ff_hot); ss_cold no figure (bench time limit, now doubled); samples 1.03–1.38 % | pending |
+| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.411 % (ss_cold); 0.941 % tt, 0.913 % ff_hot; samples 1.034–1.376 % | pending |
 | tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % | 89.7° / 59.6 ns / 3.3 % | met |
 | POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | the same (no core in its bench) | met |
 | divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | 2.0000 | met |
@@ -64,57 +64,55 @@ pending stand in `signoff/pending` with their reasons.
 | phase noise, model agreement; logic bench, reset test, flow | | not built yet | pending |
 
 Each hop's settling time and least envelope (hop bench, tt, extracted core, same run): to the high
-band 149.7 ns to 0.1 % with a least envelope of 2.8 mV (the envelope nearly dies while the pump
-lifts bsg through the band switch's lossy region); back to the low band 37.6 ns with a least
-envelope of 35.2 mV (the first build: ~10 mV, R21). The whole-circuit runs set their own reltol
-(doc/failures.md 49); the hop's error from `make hop-halving` (schematic core, tt): 3.8077 /
-4.8744 GHz against 3.7988 / 4.8559 at the bench's settings. The pushing shares are in
-doc/pushing.md.
+band 149.9 ns to 0.1 % with a least envelope of 2.6 mV (the envelope nearly dies while the pump
+lifts bsg through the band switch's lossy region); back to the low band 37.3 ns with a least
+envelope of 34.4 mV (the first build: ~10 mV, R21). The whole-circuit runs (start-up, hop, osc)
+integrate trapezoidally with the step at the plan's 8 ps bound while oscillating (25 points a
+period at 5 GHz; doc/failures.md 60); the hop's error from `make hop-halving` (4 ps, a truncation
+bound an eighth as large; tt, extracted core): 3.8119 / 4.8727 GHz, settling 150.1 / 37.7 ns,
+least envelope 2.9 / 33.9 mV, bank node 1.591 V. Short runs (cover, push, swing, power, tail)
+start the band-switch driver from a settling of the run's own deck, so that a mismatch sample
+draws the same devices (doc/failures.md 62, 70); in the push bench the drive must also have
+settled to 1 mV, since the high band moves ~0.5 MHz per mV of it (doc/failures.md 61). The
+pushing shares are in doc/pushing.md.
 
 ### CI
 
-One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit 65a57f1:
-build (the core drawn and extracted), 174 tests and the layout rules, then `signoff run
-signoff/mirto.toml`: spec 4682 s (78 min), faults 400 s (buf_tail_tenth caught), about 90 min in
-all. Verdict then: SIGNOFF FAIL, on one row not yet on the pending list, swing_high_mismatch
-(sample 5), which was then listed (fixed seeds: the run's figures are deterministic); the tail
-bench's ss_cold run passed its 20 min limit (no figure; tail_current_move is pending), and a
-start-up run took 36.6 of its 40 minutes: every bench's limit is now doubled (`patience = 2`).
-`make check` stops at the first configuration that fails, so that run did not reach
-`signoff/mirto_core.toml`; run alone on the same commit it ended SIGNOFF PASS (DRC, LVS, pex,
-the tank row, the layout fault; ~40 s). The commits after 65a57f1 (the pending list, these docs,
-patience = 2, the scripts' and tests' tidying, the layout picture) had no whole clean-clone run
-in this session; the landing run is the first on the final commit. Points and run times of that
-run (`scripts/ci_record.py`; "points" counts every ngspice run under the bench, trims and the
-band-switch driver's settling runs included; a run's time is from its first file to its last,
-beside up to seven others):
+One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit dd320d7:
+build (the core drawn and extracted), 180 tests and the layout rules, then `signoff run
+signoff/mirto.toml` (spec 2475 s, faults 269 s: buf_tail_tenth caught; SIGNOFF OPEN, every row
+that failed on the pending list) and `signoff run signoff/mirto_core.toml` (SIGNOFF PASS):
+2804 s (46.7 min) in all, against the 30 minutes asked (pending `ci_time`). The commit after it
+changes only this README, `signoff/pending`'s reasons and doc/crossings.md. Points and run
+times of that run (`scripts/ci_record.py build/signoff/mirto/spec`; "points" counts every
+ngspice run under the bench, trims and the band-switch driver's settling runs included; a
+run's time is from its first file to its last, beside up to seven others):
 
 | bench | runs | points | longest run (min) | CPU (min) |
 |---|---|---|---|---|
-| startup | 6 | 2,428,597 | 36.6 | 183.1 |
-| cover | 12 | 1,980,575 | 21.6 | 156.2 |
-| push | 3 | 641,685 | 29.5 | 49.8 |
-| swing | 11 | 675,010 | 11.9 | 41.8 |
-| osc | 3 | 468,913 | 11.0 | 31.5 |
-| tail | 3 | 384,487 | 19.1 | 30.1 |
-| hop | 1 | 277,775 | 18.4 | 18.4 |
-| tailmm | 5 | 339,857 | 2.9 | 13.8 |
-| bswloop | 6 | 333,808 | 1.5 | 8.4 |
-| bswdc | 8 | 324,161 | 0.9 | 7.1 |
-| por | 3 | 38,167 | 0.8 | 2.2 |
-| power | 1 | 30,857 | 1.3 | 1.3 |
-| div | 3 | 163,296 | 0.2 | 0.7 |
+| startup | 6 | 1,469,230 | 15.0 | 83.9 |
+| cover | 12 | 1,529,152 | 7.6 | 78.8 |
+| push | 3 | 664,295 | 16.3 | 44.1 |
+| swing | 11 | 640,276 | 5.8 | 37.5 |
+| osc | 3 | 387,286 | 7.3 | 21.5 |
+| tailmm | 5 | 340,141 | 3.4 | 16.0 |
+| tail | 3 | 303,845 | 5.5 | 15.4 |
+| hop | 1 | 212,009 | 10.9 | 10.9 |
+| bswloop | 6 | 333,808 | 1.5 | 8.5 |
+| bswdc | 8 | 324,161 | 0.8 | 6.0 |
+| por | 3 | 38,167 | 0.7 | 2.0 |
+| power | 1 | 30,883 | 1.6 | 1.6 |
+| div | 3 | 163,296 | 0.2 | 0.6 |
 | tailloop | 3 | 13,573 | 0.1 | 0.2 |
 | coil | 1 | 602 | 0.0 | 0.0 |
-| all | | 8.10 M | | 545 |
+| all | | 6.45 M | | 327 |
 
-That is 2.7 times the plan's 3 M points and 2.6 times its 30 minutes (pending `ci_time`). The
-whole-circuit runs now take about a third of their earlier points (hop 690 k → 278 k, osc
-1.41 M → 0.47 M; start-up ~580 k → ~400 k a run; doc/failures.md 49), and a cover run about half
-(the band-switch driver settled once per corner in a bench process). With eight runs at once a
-point costs ~4 ms here against ~2.3 ms alone, so the spec's 545 CPU-minutes took 78 minutes.
-signoff starts the benches in the order of the specification's rows (cover and start-up first,
-the hop late), which no key of the configuration sets.
+Against the earlier CI run (commit 65a57f1: spec 78 min, 8.10 M points, 545 CPU-min), the
+whole-circuit runs take ~60 % of their points (start-up ~400 k → ~245 k a run, hop 278 k →
+212 k; doc/failures.md 60) and cover runs ~75 % (the driver's state reused within a bench
+process); the push bench's settled-drive reruns add back a little. That is still 2.2 times the
+plan's 3 M points and 1.4 times its 30 minutes: the start-up runs alone, 1.4 µs after en at
+25 points a period (R17, R18), are 1.5 M.
 
 ## The drawn core
 
@@ -187,13 +185,15 @@ off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 (power-up, both bands trimmed and written through the logic, a hop to the high band and back:
 both bands' frequencies, each hop's settling time and least envelope), `swing` (differential
 peak at the divider input, both bands) and `power` (the macro's supply power). The hop is the
-longest: its trims and a whole-circuit run of ~225 k points (reltol 5e-4, doc/failures.md 49)
-took 19 min beside other runs (`signoff sim` at tt, schematic core, 2026-12-25); on an idle
-machine it is expected near the 15 minutes asked of `make main`, which was not timed alone.
+longest: its trims and a whole-circuit run of 146.5 k points (trapezoidal at the plan's 8 ps
+step, doc/failures.md 60). `make main` took 11.1 min on 2026-12-25 (commit e4403bd, extracted
+core), the hop its longest bench, beside about ten other ngspice runs on the eight cores (the
+swing then also ran its five mismatch samples, which `make main` now leaves to `make check`);
+it was not timed on an idle machine.
 `make check` is what CI runs (`.ci/run`); it prints `signoff/pending` at the end.
 
-Outside CI: `make hop-halving` (the hop at half its step bound and reltol 1e-4, for its
-integration error), `make push-shares CORNER=tt` (the pushing-share table, doc/pushing.md) and `make crossings`
+Outside CI: `make hop-halving` (the hop at half its step bound and an eighth of its truncation
+bound, for its integration error), `make push-shares CORNER=tt` (the pushing-share table, doc/pushing.md) and `make crossings`
 (each block's shortest bench at the crossings, doc/crossings.md); `make layout-png` (the core's
 picture, doc/mirto_core_layout.png).
 
