@@ -45,9 +45,10 @@ only to `power` and `swing`.
 | band-switch drive | bswdc | ss_cold_hi / ff_hot_lo | bsg - ct 1182.5-1182.8 / 1186.7-1187.0 mV over the supplies; settling 225 / 176 ns at 1.08 V |
 | band-switch drive | bswdc | ss_fastrc | bsg - ct **967.9-968.9 mV**: the drive follows the resistor corner (its reference is a mirrored current into rppd): **miss** against 1.2 V, listed |
 | band-switch drive | bswdc | ff_slowrc | bsg - ct **1398-1447 mV**, supply move **48 mV** (1.08 V against 1.2 V): at the slow resistor corner the reference asks more than the pump gives at 1.08 V: **miss**, listed |
+| band-switch drive | bswloop | ss_cold_hi / ff_hot_lo / ss_fastrc / ff_slowrc | worst phase margin 113.0 / 83.1 / 90.8 / 106.6 deg, 0 rings (rows: >= 45 deg, 0) |
+| tail bias | tail | ss_cold_hi / ss_fastrc | high band move **1.411% / 1.531%** (over 1%, as at the locked ss_cold corner: pending row tail_current_move); low band 0.238 / 0.245% |
+| tail bias | tail | ff_hot_lo / ff_slowrc | high band 0.913 / 0.953%, low band 0.313 / 0.344% |
 
-Not rerun on this build: `tail` (the earlier run, schematic core with tail leg 1 at 250u: high
-band 1.43% at ss_cold_hi, 0.92% at ff_hot_lo; ss_fastrc and ff_slowrc not run), and `bswloop`
-at any crossing. The misses above stand in `signoff/pending` (key `crossings`). Next: a
-band-switch reference that does not follow the resistor corner (a bandgap-like reference or the
-ratio of two resistors).
+The misses above stand in `signoff/pending` (key `crossings`, and tail_current_move for the
+tail). Next: a band-switch reference that does not follow the resistor corner (a bandgap-like
+reference or the ratio of two resistors).
