@@ -82,8 +82,10 @@ One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, comm
 build (the core drawn and extracted), 180 tests and the layout rules, then `signoff run
 signoff/mirto.toml` (spec 2475 s, faults 269 s: buf_tail_tenth caught; SIGNOFF OPEN, every row
 that failed on the pending list) and `signoff run signoff/mirto_core.toml` (SIGNOFF PASS):
-2804 s (46.7 min) in all, against the 30 minutes asked (pending `ci_time`). The commit after it
-changes only this README, `signoff/pending`'s reasons and doc/crossings.md. Points and run
+2804 s (46.7 min) in all, against the 30 minutes asked (pending `ci_time`). A second whole run
+in a fresh clone, on commit a436502 (the same design; this README, `signoff/pending`'s reasons and
+doc/crossings.md changed), ended the same way in 2576 s (42.9 min; spec 2285 s, faults 232 s);
+the commit after it changes only this README. Points and run
 times of that run (`scripts/ci_record.py build/signoff/mirto/spec`; "points" counts every
 ngspice run under the bench, trims and the band-switch driver's settling runs included; a
 run's time is from its first file to its last, beside up to seven others):
