@@ -86,7 +86,7 @@ that failed on the pending list) and `signoff run signoff/mirto_core.toml` (SIGN
 in a fresh clone, on commit a436502 (the same design; this README, `signoff/pending`'s reasons and
 doc/crossings.md changed), ended the same way in 2576 s (42.9 min; spec 2285 s, faults 232 s);
 the commit after it changes only this README and the ci_time reason in `signoff/pending`. Points and run
-times of that run (`scripts/ci_record.py build/signoff/mirto/spec`; "points" counts every
+times of the first run (dd320d7; the second gave the same figures and points) (`scripts/ci_record.py build/signoff/mirto/spec`; "points" counts every
 ngspice run under the bench, trims and the band-switch driver's settling runs included; a
 run's time is from its first file to its last, beside up to seven others):
 
