@@ -3,7 +3,7 @@
 A run starts the tank already oscillating (.ic without uic on the tank, the band-switch gate
 and the tail filter at their settled values), settles, then measures two windows of whole
 periods at >= 80 points a period. It fails (RunError) when ngspice fails, when the band-switch
-gate drive ends more than 10 mV off the value that the driver settles at alone, or when the
+gate drive ends more than 10 mV off the value that the driver settles at (bsw_state), or when the
 frequency lies on the wrong side of 4.3 GHz, the gap between the bands (a wrong-band or dead
 run, design review R8). A run whose envelope or frequency still moves by more than 0.2 %
 between the two windows (and, where the push bench asks, whose band-switch drive still moves
@@ -249,7 +249,8 @@ def bsw_nodes(netlist):
 _SETTLED = {}   # (header, netlist, vct): the driver's settled state, within one bench process
 _STARTED = {}   # (header, netlist): the settled state that the last high-band run started from
                 # and held its drive guard with, within one bench process
-_VCT = {"last": 0.53}   # the centre tap of the last high-band run that held it, any header
+_LAST = {"vct": 0.53, "state": None}   # the centre tap of the last high-band run that held its
+                                       # guard, and the last settled state, any header
 
 
 def bsw_state(header, netlist, vct, folder, hint=None):
@@ -304,7 +305,7 @@ def bsw_state(header, netlist, vct, folder, hint=None):
         # a pump that idles or a driver that never turned on (design review R8)
         raise RunError(f"band-switch driver settles at bsg - ct = {state['bsg'] - vct:.4f} V: not running")
     _SETTLED[key] = dict(state)
-    _SETTLED["last"] = dict(state)
+    _LAST["state"] = dict(state)
     return state
 
 
@@ -320,11 +321,14 @@ vdd vdd 0 dc {{vdd}}
 iib 0 ibias dc 50u
 rib ibias 0 1meg
 cib ibias 0 1p
+* the bias block's tail_on and the driver's bsw_on, from sources through 1 kohm
 von ons 0 dc {{vdd}}
 ron ons on 1k
 xbias vdd 0 ibias on vtg vbn vref_bsw mirto_bias
+* the centre tap, held where the oscillating core puts it
 vct ct 0 dc {vct:.4f}
 xbsw vdd 0 on ct vref_bsw bsg rdy mirto_bsw_drv
+* the band switch (mirto_core's MBS) as the load, its taps at the centre tap
 xmbs ct bsg ct 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
 .tran 20p 600n 0 50p
 .control
@@ -346,15 +350,15 @@ quit
 def first_state(header, netlist, folder):
     """The driver state that a high-band run starts from: the one that the last high-band run of
     this bench process at the same header held its drive guard with, or else the driver settled
-    alone at the centre tap of the last run that held it (0.53 V before any)."""
+    (bsw_state) at the centre tap of the last run that held it (0.53 V before any)."""
     state = _STARTED.get((str(header), str(netlist)))
-    return state if state is not None else bsw_state(header, netlist, _VCT["last"], folder, _SETTLED.get("last"))
+    return state if state is not None else bsw_state(header, netlist, _LAST["vct"], folder, _LAST["state"])
 
 
 def held(header, netlist, state, vct):
     """Record a high-band run that held its drive guard, started from state, at centre tap vct."""
     _STARTED[(str(header), str(netlist))] = state
-    _VCT["last"] = vct
+    _LAST["vct"] = vct
 
 
 def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, edit=None, settles=SETTLE_S,

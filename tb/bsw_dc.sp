@@ -32,9 +32,9 @@ xwbsg bsg 0 cparasitic C=10f
 von onsrc 0 pulse(0 {vdd} 20n 100p 100p 1u 2u)
 ron onsrc bsw_on 1k
 x1 vdd 0 bsw_on ct vref bsg rdy mirto_bsw_drv
-* the leg-2 NAND's inputs in mirto_core on the ready output
-xrdyn rdyl rdy 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xrdyp rdyl rdy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* the leg-2 NAND's inputs in mirto_core on the ready output (MNB, MPB 12u/0.13u)
+xrdyn rdyl rdy 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1
+xrdyp rdyl rdy vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 m=1
 
 .options method=gear reltol=1e-4
 .control

@@ -58,9 +58,9 @@ von onsrc 0 pulse(0 {vdd} 20n 100p 100p 1u 2u)
 ron onsrc bsw_on 1k
 istep 0 bsg pulse(0 20u 350n 1n 1n 1u 2u)
 x1 vdd 0 bsw_on ct vref bsg rdy mirto_bsw_drv
-* the leg-2 NAND's inputs in mirto_core (lv gates) on the ready output
-xrdyload rdyl rdy 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xrdyloadp rdyl rdy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* the leg-2 NAND's inputs in mirto_core on the ready output (MNB, MPB 12u/0.13u)
+xrdyload rdyl rdy 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1
+xrdyloadp rdyl rdy vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 m=1
 
 **** 2. regulator copy for the AC loop gain (bsw_on = VDD, en_b = 0) ****
 vact actsrc 0 0.6

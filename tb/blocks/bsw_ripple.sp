@@ -33,10 +33,12 @@
 
 vdd vdd 0 {vdd}
 iref 0 vref 50u
+* the bias block's input diode (mirto_bias: 10u/2u, two fingers), vref_bsw's source
 xmref vref vref 0 0 sg13_lv_nmos w=10u l=2u ng=2 m=1
 * centre tap: 50 ohm source, still until tripple, then with the 2f ripple
 vct ctsrc 0 dc {ctdc} sin({ctdc} {ctamp} {ctf2} {tripple})
 rct ctsrc ct 50
+* the band switch of mirto_core (MBS 700u/0.13u, ng=70), its taps at ct
 xsw t1 bsg t2 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
 rt1 t1 ct 1
 rt2 t2 ct 1
@@ -44,8 +46,9 @@ xwbsg bsg 0 cparasitic C=10f
 von onsrc 0 pulse(0 {vdd} 20n 100p 100p 2u 4u)
 ron onsrc bsw_on 1k
 x1 vdd 0 bsw_on ct vref bsg rdy mirto_bsw_drv
-xrdyn rdyl rdy 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xrdyp rdyl rdy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* bsw_rdy's load: the leg-2 NAND's two gates in mirto_core (MNB, MPB 12u/0.13u)
+xrdyn rdyl rdy 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1
+xrdyp rdyl rdy vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 m=1
 
 .options method=gear reltol=1e-4
 .control
@@ -67,6 +70,12 @@ if still < 0.8
 end
 if rip < 0.8
   echo "Error: the drive is not on with the ripple"
+end
+if rip1 < 0.8
+  echo "Error: no drive at 1000-1100 ns (measure failed)"
+end
+if vmin < 0.8
+  echo "Error: no peak-to-peak of the drive at 1100-1200 ns (measure failed)"
 end
 let still_mv = still * 1000
 let ripple_mv = rip * 1000

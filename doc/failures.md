@@ -470,3 +470,9 @@ Each entry: what failed, in which run, its cause and its fix.
     starts from the state of the last settling (.ic on the driver's nodes, bsg moved with ct),
     and a deck whose operating point still fails starts from the driver settled alone at the
     same centre tap (`mirto.vco.alone_state`); that case then settled at bsg - ct 0.967 V.
+64. **The driver's benches loaded bsw_rdy lighter than the core does** (read in review):
+    tb/bsw_dc.sp, tb/bsw_loop.sp and tb/blocks/bsw_ripple.sp hung 4u/2u gates on the ready
+    output, where mirto_core's leg-2 NAND puts MNB and MPB, 12u/0.13u each. Fix: the benches
+    load it with 12u/12u. `bswdc` (all corners, 5 samples) and `bswloop` (six points) read the
+    same figures as before to the last digit shown (0.199 mV, 224.8 ns, 0.160 mV; 84.6 deg, 0
+    rings).
