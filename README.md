@@ -85,7 +85,11 @@ that failed on the pending list) and `signoff run signoff/mirto_core.toml` (SIGN
 2804 s (46.7 min) in all, against the 30 minutes asked (pending `ci_time`). A second whole run
 in a fresh clone, on commit a436502 (the same design; this README, `signoff/pending`'s reasons and
 doc/crossings.md changed), ended the same way in 2576 s (42.9 min; spec 2285 s, faults 232 s);
-the commit after it changes only this README and the ci_time reason in `signoff/pending`. Points and run
+the commit after it changes only this README and the ci_time reason in `signoff/pending`.
+Commit c4930ea then mends what a review of the change found (the driver benches load
+bsw_rdy as the core's NAND does, doc/failures.md 64; the settled-state bookkeeping of
+`mirto/vco.py` in one place): `bswdc` and `bswloop` reread the same figures, the 180 tests
+pass, and a whole clean-clone run of it was started at the end of the session; its end was not seen before the session closed. Points and run
 times of the first run (dd320d7; the second gave the same figures and points) (`scripts/ci_record.py build/signoff/mirto/spec`; "points" counts every
 ngspice run under the bench, trims and the band-switch driver's settling runs included; a
 run's time is from its first file to its last, beside up to seven others):
