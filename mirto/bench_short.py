@@ -8,7 +8,8 @@ that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) and prints 
          band-switch drive bsg - ct at each supply (design review R1).
   swing  each band at (code 0, Vtune 1.05 V) and (code 15, Vtune 0.15 V): the least
          differential peak at the divider input, low_mv and high_mv; and the largest
-         drain-to-gate voltage of an off bank switch, vdg_max_v (design review R5).
+         drain-to-gate voltage of an off bank switch, vdg_max_v (design review R5). A mismatch
+         sample (SIGNOFF_SEED set) runs the high band alone, for swing_high_mismatch.
   power  both bands at code 8, Vtune 0.6 V: the macro's supply power, the larger, mw.
 
 Exits non-zero when a run fails.
@@ -50,18 +51,22 @@ def push(header, netlist, folder):
 
 def swing(header, netlist, folder):
     points, vdg = 0, 0.0
-    for band, name in ((0, "low"), (1, "high")):
+    # a mismatch sample is judged on the high band's swing alone (row swing_high_mismatch): its
+    # low band and the off switches' V_DG, rows at the corners only, are not run there
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    for band, name in ((1, "high"),) if sample else ((0, "low"), (1, "high")):
         least = np.inf
         for code, vtune in ((0, 1.05), (15, 0.15)):
             run, data = vco.oscillate(header, netlist, band, code, vtune, folder / f"swing_b{band}_c{code}", probes=BANK_NODES)
             points += run.points
             least = min(least, run.swing_v)
-            if code == 0:   # every bank switch is off: its gate sits at 0 V, its S/D near VDD
+            if code == 0 and not sample:   # every bank switch is off: its gate sits at 0 V, its S/D near VDD
                 # over the measured windows only: the start-up kick of a short run is artificial
                 settled = data["time"] >= 10e-9
                 vdg = max(vdg, max(float(np.max(data[f"v(xdut.{node})"][settled])) for node in BANK_NODES))
         print(f"{name}_mv = {least * 1e3:.2f}")
-    print(f"vdg_max_v = {vdg:.4f}")
+    if not sample:
+        print(f"vdg_max_v = {vdg:.4f}")
     print(f"points = {points}")
 
 

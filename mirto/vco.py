@@ -7,8 +7,9 @@ gate drive ends more than 10 mV off the value that the driver settles at (bsw_st
 frequency lies on the wrong side of 4.3 GHz, the gap between the bands (a wrong-band or dead
 run, design review R8). A run whose envelope or frequency still moves by more than 0.2 %
 between the two windows (and, where the push bench asks, whose band-switch drive still moves
-by more than 1 mV) has not settled: it is run again with a longer settling time (twice, at
-most), never accepted unsettled. Benches that use it: cover, push, swing, power, hop's trim.
+by more than 1 mV) has not settled: it is run on from where it stands (a paused ngspice run,
+Session) to a longer settling time and measured on its last windows (twice, at most), never
+accepted unsettled. Benches that use it: cover, push, swing, power, hop's trim.
 
 The deck is built from the corner's header ($SIGNOFF_HEADER: models, .temp, .param vdd) and
 the cells' netlist ($SIGNOFF_NETLIST), and runs in its own folder.
@@ -29,8 +30,12 @@ F_NOMINAL = {0: 3.81e9, 1: 4.8835e9}
 V_TRIM = 0.65          # tuning curve's electrical centre at tt (README, 'Trim procedure')
 BSG_CT = 1.2           # regulated band-switch gate drive, bsg - ct, volts
 GAP_HZ = 4.3e9         # between the bands: a low-band run lies below it, a high-band run above
-SETTLE_S = (10e-9, 30e-9, 70e-9)   # settling before the windows: first try, then longer reruns
+SETTLE_S = (10e-9, 30e-9, 70e-9)   # settling before the windows: first try, then longer ones
+WINDOW = 2 * 25        # periods measured after the settling, in two halves compared with each other
+BSW_FIRST_S, BSW_SETTLED_V = 150e-9, 0.3e-3   # the driver's settling run: first look, and its bound
 DRIVE_DRIFT_V = 1e-3   # the push bench's bound on the drive's move between the two windows
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|aborted")   # an ngspice log line that voids a run
+MARK = "@@mirto-pause@@"   # what a paused run (Session) echoes once it has written its waveforms
 
 
 class RunError(RuntimeError):
@@ -107,7 +112,7 @@ def varactor_update(prefix):
     return "\n".join(f"altermod @{prefix}{name}:dsubw[tlevc]=1" for name in VARACTORS)
 
 
-def deck(header, netlist, band, code, vtune, settle=10e-9, window=2 * 25, steps_per_period=80, probes=(), state=None,
+def deck(header, netlist, band, code, vtune, settle=10e-9, window=WINDOW, steps_per_period=80, probes=(), state=None,
          tmax=None):
     """A short run's deck text. window: periods measured (two halves compared); probes: more
     node voltages to write (names inside mirto_analog, e.g. xcore.a3); tmax: a largest step of
@@ -175,13 +180,120 @@ def simulate(text, folder):
                           env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    bad = [ln for ln in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", ln)]
+    bad = [ln for ln in log.splitlines() if ERROR_LINE.search(ln)]
     if done.returncode != 0 or bad:
         raise RunError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
     try:
         return wave.read_wrdata(folder / "run.txt")
     except ValueError as error:
         raise RunError(str(error)) from None
+
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    """A SPICE number with its scale letter ('600n', '2.31e-08', '1meg'); ValueError otherwise."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.strip().lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {word!r}")
+    return float(found[1]) * SCALE.get(found[2], 1.0)
+
+class Session:
+    """One ngspice run that pauses and goes on: the deck runs in ngspice's pipe mode up to a
+    first time (`stop when time > T`), writes its waveforms as in `simulate`, and waits; `go`
+    runs it on to a later time (`resume`) and writes them again, so that a run found unsettled
+    is run longer from where it stands, not again from its start. The deck's .tran line (step
+    bound, end) is unchanged; ngspice halts at the first accepted time point past each stop
+    time and starts again from it with a short step, a few more time points than the run in
+    one go (tests/test_session.py: the same frequency to 1e-6 and amplitude to 1e-5). Use as a
+    context manager."""
+
+    def __init__(self, text, folder, t_first):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        tran = re.search(r"(?m)^\.tran\s+\S+\s+(\S+)", text)
+        writes = re.findall(r"(?m)^wrdata run\.txt .*$", text)
+        if not tran or len(writes) != 1 or len(re.findall(r"(?m)^run$", text)) != 1 \
+                or len(re.findall(r"(?m)^quit$", text)) != 1:
+            raise RunError("paused run: the deck needs one .tran line, one 'run', one 'wrdata run.txt' and one 'quit'")
+        self.t_stop = spice_number(tran[1])
+        self.write = writes[0]
+        text = re.sub(r"(?m)^run$", f"stop when time > {t_first:.9g}\nrun", text)
+        # the deck's control block ends without quitting; ngspice then reads the pipe, whose first
+        # line marks the pause (also when the deck failed to load and its block never ran)
+        text = re.sub(r"(?m)^quit$", "* (paused: see mirto.vco.Session)", text)
+        (self.folder / "run.sp").write_text(text)
+        (self.folder / "run.txt").unlink(missing_ok=True)
+        self.log = []
+        self.t_end = 0.0
+        self.proc = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
+        self.proc.stdin.write(f"echo {MARK}\n")
+        self.proc.stdin.flush()
+        self._wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def _wait(self):
+        """Read ngspice's output up to the pause mark; raise RunError on an error line or an exit."""
+        for line in self.proc.stdout:
+            self.log.append(line)
+            if line.strip() == MARK:
+                break
+        else:
+            self._fail(f"ngspice ended before its pause (exit code {self.proc.wait()})")
+        bad = [ln for ln in self.log if ERROR_LINE.search(ln)]
+        if bad:
+            self._fail(bad[0].strip())
+        try:
+            self.data = wave.read_wrdata(self.folder / "run.txt")
+        except ValueError as error:
+            self._fail(str(error))
+        self.t_end = float(self.data["time"][-1])
+
+    def _fail(self, why):
+        self.close()
+        raise RunError(f"ngspice failed in {self.folder}: {why}")
+
+    def go(self, t):
+        """Run on past time t (to the deck's end at most); return the waveforms so far."""
+        if t > self.t_end and self.t_end < self.t_stop * (1 - 1e-9):
+            self.proc.stdin.write(f"delete all\nstop when time > {t:.9g}\nresume\n{self.write}\necho {MARK}\n")
+            self.proc.stdin.flush()
+            self._wait()
+        return self.data
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.log += self.proc.stdout.readlines()
+            except (BrokenPipeError, ValueError):
+                pass
+            self.proc.wait()
+        (self.folder / "run.log").write_text("".join(self.log))
+
+
+def run_until(text, folder, settled, t_first, t_every):
+    """Run a deck in a Session from t_first on in steps of t_every until settled(data) is true
+    or the deck's .tran ends; return (data, whether settled held)."""
+    with Session(text, folder, t_first) as run:
+        t = t_first
+        while True:
+            data = run.go(t)
+            if settled(data):
+                return data, True
+            if run.t_end >= run.t_stop * (1 - 1e-9):
+                return data, False
+            t = run.t_end + t_every
 
 
 def measure(data, band, settle=10e-9, settled=None, drive_drift=None):
@@ -254,7 +366,9 @@ _LAST = {"vct": 0.53, "state": None}   # the centre tap of the last high-band ru
 
 
 def bsw_state(header, netlist, vct, folder, hint=None):
-    """Settle the band-switch driver (600 ns) with the centre tap held at vct, and return the
+    """Settle the band-switch driver with the centre tap held at vct (from 150 ns on, until the
+    drive's mean over 40 ns moves by less than 0.3 mV from the 40 ns before, 600 ns at most),
+    and return the
     voltage of each of its inner nodes and of bsg at the end: the starting point of a short
     high-band run (second review, case 3: bsg and its filter start from a full settling run).
     The settling deck is the short run's own deck, so that a mismatch sample draws the same
@@ -281,7 +395,7 @@ def bsw_state(header, netlist, vct, folder, hint=None):
                   f"* the driver's settling: the tank held still, the centre tap held where the oscillating\n"
                   f"* core puts it\nrhold xdut.p xdut.n 10\nvhold xdut.ct 0 dc {vct:.4f}{ic}"),
                  (re.search(r"(?m)^xdiv .*$", text)[0], "* no divider load: it comes after xdut, so the draws stay"),
-                 (re.search(r"(?m)^\.tran .*$", text)[0], ".tran 20p 600n 0 50p"),
+                 (re.search(r"(?m)^\.tran .*$", text)[0], ".tran 20p 600n 0 100p"),
                  (re.search(r"(?m)^save .*$", text)[0], f"save time v(xdut.bsg) {probes}"),
                  (re.search(r"(?m)^wrdata .*$", text)[0], f"wrdata run.txt v(xdut.bsg) {probes}")]
         for old, new in swaps:
@@ -290,12 +404,23 @@ def bsw_state(header, netlist, vct, folder, hint=None):
             text = text.replace(old, new)
         return text
 
+    def settled(data):
+        # the drive's mean over the last 40 ns (about six pump periods) against the 40 ns before
+        t, drive = data["time"], data["v(xdut.bsg)"]
+        end = t[-1]
+        if end < BSW_FIRST_S:
+            return False
+        last = np.mean(drive[t >= end - 40e-9])
+        before = np.mean(drive[(t >= end - 80e-9) & (t < end - 40e-9)])
+        return abs(last - before) < BSW_SETTLED_V
+
     try:
-        data = simulate(settle_deck(hint), folder)
+        data, _ = run_until(settle_deck(hint), folder, settled, BSW_FIRST_S, 50e-9)
     except RunError:
         # no operating point from that start (seen at ss with fast R/C): start from the driver
         # settled alone at this centre tap
-        data = simulate(settle_deck(alone_state(header, netlist, vct, Path(folder) / "alone")), folder)
+        start = alone_state(header, netlist, vct, Path(folder) / "alone")
+        data, _ = run_until(settle_deck(start), folder, settled, BSW_FIRST_S, 50e-9)
     # the last instant of the run, ring and pump nodes included: a consistent running state
     # (their means would put the ring at its balanced midpoint, from which it is slow to start)
     state = {node: float(data[f"v(xdut.xbsw.{node})"][-1]) for node in nodes}
@@ -330,7 +455,7 @@ vct ct 0 dc {vct:.4f}
 xbsw vdd 0 on ct vref_bsw bsg rdy mirto_bsw_drv
 * the band switch (mirto_core's MBS) as the load, its taps at the centre tap
 xmbs ct bsg ct 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
-.tran 20p 600n 0 50p
+.tran 20p 600n 0 100p
 .control
 run
 set wr_singlescale
@@ -365,44 +490,50 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, 
               with_data=False, drive_drift=None):
     """One short run: deck, ngspice, figures; with probes (or with_data), also the waveforms.
     edit: a function that changes the deck's text (a bench's own copy); settles: the settling
-    times, first try and longer reruns; drive_drift: as in measure.
+    times, first try and longer ones; drive_drift: as in measure.
 
-    A high-band run starts from first_state; if the run then finds the drive off, it settles the
-    driver again at the centre tap that the run found, and runs once more; a drive still off
-    after that fails the run, unless it still moved, which runs longer."""
+    The run is made in a Session up to the first settling time and its windows; one that has
+    not settled (its envelope, frequency or, where asked, drive still moved) is run on from where
+    it stands to the next settling time and measured again, on the same windows' length, never
+    accepted unsettled. A high-band run starts from first_state; if the run then finds the drive
+    off, it settles the driver again at the centre tap that the run found, and runs once more
+    from the start; a drive still off after that fails the run, unless it still moved, which
+    runs on."""
     folder = Path(folder)
-    state, points = None, 0
-    attempt, tries = 0, iter(settles)
-    settle = next(tries)
+    state, points, attempt = None, 0, 0
+    t_meas = WINDOW / F_NOMINAL[band]
     while True:
         if band == 1 and state is None:
             state = (first_state(header, netlist, folder / "bsw0") if attempt == 0
                      else bsw_state(header, netlist, vct, folder / "bsw1", hint=last_state))
-        text = deck(header, netlist, band, code, vtune, settle=settle, probes=probes, state=state, tmax=tmax)
-        data = simulate(edit(text) if edit else text, folder)
+        text = deck(header, netlist, band, code, vtune, settle=settles[-1], probes=probes, state=state, tmax=tmax)
+        resettle = False
+        with Session(edit(text) if edit else text, folder, settles[0] + t_meas) as session:
+            for k, settle in enumerate(settles):
+                data = session.go(settle + t_meas)
+                try:
+                    run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None,
+                                  drive_drift=drive_drift)
+                    break
+                except DriveError as error:
+                    if band == 0:
+                        raise
+                    if attempt == 0:
+                        # settle the driver again at the centre tap that the run found, once, from
+                        # the state this run started from
+                        attempt, vct, last_state, resettle = 1, error.vct_v, state, True
+                        break
+                    if not error.moving or k == len(settles) - 1:
+                        raise
+                except DriftError:
+                    # not settled: run on to the next settling time (a fixed count of them)
+                    if k == len(settles) - 1:
+                        raise
         points += len(data["time"])
-        try:
-            run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None,
-                          drive_drift=drive_drift)
-            break
-        except DriveError as error:
-            if band == 0:
-                raise
-            if attempt == 0:
-                # settle the driver again at the centre tap that the run found, once, from the
-                # state this run started from
-                attempt, vct, last_state, state = 1, error.vct_v, state, None
-            elif error.moving:
-                settle = next(tries, None)
-                if settle is None:
-                    raise
-            else:
-                raise
-        except DriftError:
-            # not settled: run again, longer (a fixed count of tries)
-            settle = next(tries, None)
-            if settle is None:
-                raise
+        if resettle:
+            state = None
+            continue
+        break
     if band == 1:
         held(header, netlist, state, run.vct_v)
     run = dataclasses.replace(run, points=points)

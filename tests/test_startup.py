@@ -195,3 +195,35 @@ def test_still_rising_envelope_fails_against_reference():
     assert t90(t, v, T_EN, BAND).final == pytest.approx(0.6045, rel=3e-3)
     with pytest.raises(StartupError, match="off the settled short run"):
         t90(t, v, T_EN, BAND, reference=0.6 * 1.055)
+
+
+def held_data(amp_of_t, t_end):
+    from mirto import bench_startup
+    t, v = trace(amp_of_t, t_end=t_end)
+    return {"time": t, bench_startup.TANK_P: 0.55 + v / 2, bench_startup.TANK_N: 0.55 - v / 2}
+
+
+def test_early_end_once_the_envelope_has_held_300_ns():
+    from mirto import bench_startup
+    check = bench_startup.held(T_EN, 0.62)
+    # logistic: within 2 % of 0.62 from ~T_EN + 240 ns on
+    assert not check(held_data(logistic, T_EN + 450e-9))
+    assert check(held_data(logistic, T_EN + 600e-9))
+
+
+@pytest.mark.parametrize("final", [0.62 * 1.03, 0.62 * 0.97])
+def test_early_end_not_on_another_amplitude(final):
+    from mirto import bench_startup
+    assert not bench_startup.held(T_EN, 0.62)(held_data(lambda t: logistic(t, final=final), T_EN + 900e-9))
+
+
+def test_early_end_not_while_the_envelope_creeps():
+    from mirto import bench_startup
+    # settles with a 250 ns tail (R19): 4 % low 300 ns before the end
+    creep = lambda t: 0.62 * (1 - 0.1 * np.exp(-(t - T_EN) / 250e-9)) * (t > T_EN)
+    assert not bench_startup.held(T_EN, 0.62)(held_data(creep, T_EN + 500e-9))
+
+
+def test_early_end_not_on_a_dead_tank():
+    from mirto import bench_startup
+    assert not bench_startup.held(T_EN, 0.62)(held_data(lambda t: 0.0 * t, T_EN + 900e-9))
