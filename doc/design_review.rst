@@ -199,8 +199,9 @@ first build's waveforms. Figures below name their run.
    * - R17
      - The start-up run ended 0.9 us after en: its settled window fell 16-116 ns after t90.
      - serious
-     - The start-up run lasts en + 1.4 us, t90 from the en edge, the settled window in its last
-       100 ns.
+     - The start-up run lasts up to en + 1.4 us, t90 from the en edge, the settled window in
+       its last 100 ns; it ends earlier once the tank's envelope has held within 2% of the
+       steady amplitude for 300 ns (doc/failures.md 73).
      - ``startup`` (``mirto.bench_startup``) at every corner and both temperatures;
        tests/test_startup.py.
    * - R18
@@ -245,3 +246,60 @@ first build's waveforms. Figures below name their run.
      - ``bswdc`` (project rows ``bsw_drive_supply`` <= 3 mV at every corner and over 5 mismatch
        samples: 0.35 mV worst, met; ``bsw_drive_settle``); ``push`` prints bsg - ct at each
        supply (within 0.9 mV); the pushing-share table doc/pushing.md.
+
+Review of the drawn core (R23-R29)
+----------------------------------
+
+Found on the build with the core drawn and extracted. Rows still open stand in
+``signoff/pending`` (phase noise, pushing, tail move) or have no run yet, as said.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - bsg - ct is a second tuning port (~5e8 Hz/V); the regulator passes 0.22 uV/rtHz at
+       2.5 MHz: ~-90 dBc/Hz in the high band.
+     - fatal
+     - Open: gate filter outside the regulator's loop, quieter reference.
+     - Not built: the model's FM term and the .noise bench (pending ``phase_noise_high``).
+   * - R24
+     - The tail's RC filter sits inside the replica loop: the tail copies the reference
+       chain's noise (~-113 dBc/Hz at 6.4 MHz, low band).
+     - fatal
+     - Open: the loop regulates its own node, the tail gate filtered outside it.
+     - Not built: the model's FM term (pending ``phase_noise_low``).
+   * - R25
+     - t90 and the settled-window guard read after the limiting buffer.
+     - serious
+     - t90, the last-100 ns guard and the early end read on the tank, v(p) - v(n), against the
+       steady tank amplitude of the bench's own short run.
+     - ``startup`` at every corner and both temperatures (tank nodes saved);
+       tests/test_startup.py. tt, -20 C: tank t90 56.4 ns against 68.5 ns on the divider input
+       (doc/failures.md 73).
+   * - R26
+     - The hop's bank-switch stress is judged at tt only; ff, -20 C, 1.32 V may reach ~1.71 V.
+     - serious
+     - Open.
+     - No run yet.
+   * - R27
+     - ss, 85 C, 1.08 V: 27 mV of pump headroom against a reference offset of sigma ~40 mV.
+     - serious
+     - Open.
+     - No run yet (bswdc and push samples at that point).
+   * - R28
+     - High-band pushing 39.4 MHz/V: leg 2 behind its series switch, bank junctions at VDD.
+     - serious
+     - Open: one always-on tail, bank bodies held off VDD.
+     - ``push``, ``tail`` (pending ``pushing_high``, ``tail_current_move``).
+   * - R29
+     - The push bench's drive guard compares windows ~5 ns apart against a loop time constant
+       of 10-16 ns.
+     - minor
+     - Open.
+     - ``push`` (pending ``pushing_high``).

@@ -4,7 +4,7 @@
 Usage: scripts/ci_record.py [SPEC_FOLDER]   (default build/signoff/mirto/spec)
 Walks SPEC_FOLDER/BENCH/RUN/ (one RUN folder a corner, at-point or sample), adds the
 'No. of Data Rows' that ngspice printed in every log under it (every simulation of that run,
-trim and settling runs included), and takes each run's wall time from the first to the last
+trim and settling runs included; a paused run's rows are counted in its wrdata file), and takes each run's wall time from the first to the last
 file it wrote. Prints a Markdown table: bench, runs, points, longest run (min), CPU (min).
 Exits 1 when the folder is missing or a run folder holds no ngspice log.
 """
@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+PAUSED = "@@mirto-pause@@"   # mirto.vco.MARK: a run paused and run on in ngspice's pipe mode
 
 
 def run_figures(run):
@@ -20,8 +21,18 @@ def run_figures(run):
     points = 0
     found = False
     for log in logs:
-        for m in ROWS.finditer(log.read_text(errors="replace")):
+        text = log.read_text(errors="replace")
+        for m in ROWS.finditer(text):
             points += int(m.group(1))
+            found = True
+        if PAUSED in text and not ROWS.search(text):
+            # a paused run (mirto.vco.Session) prints no row count: its wrdata file beside the
+            # log holds every time point of the run, under one line of names
+            data = log.with_name("run.txt")
+            if not data.is_file():
+                raise SystemExit(f"ci_record: {log} is a paused run's log with no run.txt beside it")
+            with data.open(errors="replace") as f:
+                points += sum(1 for line in f if line.strip()) - 1
             found = True
     # symbolic links left out: a link to the logic's image carries the build's time, not the run's
     files = [p for p in run.rglob("*") if p.is_file() and not p.is_symlink()]

@@ -476,3 +476,43 @@ Each entry: what failed, in which run, its cause and its fix.
     load it with 12u/12u. `bswdc` (all corners, 5 samples) and `bswloop` (six points) read the
     same figures as before to the last digit shown (0.199 mV, 224.8 ns, 0.160 mV; 84.6 deg, 0
     rings).
+
+## CI time, second round
+
+72. **Short runs ran again from their start, and the driver settled for 600 ns** (`cover` one
+    point, `push`, `swing` both temperatures, `tail`; tt, extracted core, one process each beside
+    five others, 2026-12-25). A run found unsettled ran again from t = 0 with a longer settling
+    (10, 30, 70 ns), and every settling of the band-switch driver ran 600 ns at a 50 ps bound
+    (13.6 k points, ~37 s), though its drive held within 1 mV from ~100 ns when started from a
+    settled state and from ~300 ns when started from the operating point. Fix: a short run is
+    one paused ngspice run (`mirto.vco.Session`: pipe mode, `stop when time > T`, `resume`) that
+    goes on from where it stands to the next settling time; the driver's settling looks from
+    150 ns on, every 50 ns, and ends once the drive's mean over 40 ns moves less than 0.3 mV
+    from the 40 ns before (600 ns at most), at a 100 ps bound (to 600 ns: 8.8 k points against
+    13.6 k, the drive's 40 ns means within 0.02 mV of the 50 ps run's). The same four benches:
+    cover 346 to 273 s, push 686 to 474 s, swing 452 to 326 s, tail 250 to 193 s. Figures that
+    moved with the driver's starting state (rows already pending): the tail's high-band move at
+    tt 0.941 to 1.061 % (the runs last ~20 ns while the tail filter settles with a time constant
+    of up to 150 ns, so the mean current carries its start), pushing_high at tt 27.9 to 30.1
+    MHz/V (R29).
+73. **The start-up run went on for a microsecond after the tank had settled** (`startup`, tt,
+    -20 C, extracted core): t90 68.5 ns on the divider input, the run to en + 1.4 us, 212.6 k
+    whole-circuit points, 762 s. Fix (architecture, Benches; R25): the run pauses every 25 ns
+    from en + 300 ns and ends once every period's peak of the tank, v(p) - v(n), over the last
+    300 ns lies within 2 % of the steady tank amplitude of the bench's own settled short run
+    (en + 1.4 us at the latest); t90 and the last-100 ns guard are read on the tank. Same
+    point: tank t90 56.4 ns, the run ended at en + 425 ns, 97.7 k points, 360 s. 37.5 k of those
+    points lie before en (the 8 ps bound over the ramp and the reset); ngspice has no step bound
+    that changes within a run, so they stay.
+74. **The divider-input swing still rises in the measured windows** (found, not mended): in the
+    runs of entry 72 (36 short runs, tt) outp - outn rises 0.4-1.7 % between the two windows of
+    a run settled 10 ns, while the tank's envelope holds within 0.2 %: the buffer's AC coupling
+    settles slower than the tank. The swing rows read 1-3 % low (the safe side; met by 89 mV or
+    more). A guard on the swing would take most swing runs to 30 ns (+80 % of their points);
+    left as it is.
+75. **A 5 ns first settling, tried and not kept** (the same 36 runs cut at 5 ns + the windows):
+    every low-band run failed the envelope guard (0.3-0.4 % between windows); the high-band runs
+    passed it, but read the divider input 1.3-1.9 % and the carrier 0.02-0.03 % below the 10 ns
+    reading. The first settling stays 10 ns.
+76. **Mismatch samples of the swing bench ran the low band too**: only the high band has a
+    mismatch row (swing_high_mismatch). A sample (SIGNOFF_SEED set) now runs the high band alone.
