@@ -207,8 +207,10 @@ class Session:
     is run longer from where it stands, not again from its start. The deck's .tran line (step
     bound, end) is unchanged; ngspice halts at the first accepted time point past each stop
     time and starts again from it with a short step, a few more time points than the run in
-    one go (tests/test_session.py: the same frequency to 1e-6 and amplitude to 1e-5). Use as a
-    context manager."""
+    one go (tests/test_session.py: the same frequency to 1e-6 and amplitude to 1e-5). A resume
+    that fails (seen twice in ~300 pauses of a CI run: 'Timestep too small' at the pause's own
+    time point, doc/failures.md 77) is made again as a fresh run of the deck up to the new time,
+    which fails the run only if it fails too. Use as a context manager."""
 
     def __init__(self, text, folder, t_first):
         self.folder = Path(folder)
@@ -220,20 +222,11 @@ class Session:
             raise RunError("paused run: the deck needs one .tran line, one 'run', one 'wrdata run.txt' and one 'quit'")
         self.t_stop = spice_number(tran[1])
         self.write = writes[0]
-        text = re.sub(r"(?m)^run$", f"stop when time > {t_first:.9g}\nrun", text)
         # the deck's control block ends without quitting; ngspice then reads the pipe, whose first
         # line marks the pause (also when the deck failed to load and its block never ran)
-        text = re.sub(r"(?m)^quit$", "* (paused: see mirto.vco.Session)", text)
-        (self.folder / "run.sp").write_text(text)
-        (self.folder / "run.txt").unlink(missing_ok=True)
-        self.log = []
-        self.t_end = 0.0
-        self.proc = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                     env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-        self.proc.stdin.write(f"echo {MARK}\n")
-        self.proc.stdin.flush()
-        self._wait()
+        self.text = re.sub(r"(?m)^quit$", "* (paused: see mirto.vco.Session)", text)
+        self.log, self.proc, self.fresh_runs = [], None, 0
+        self._start(t_first)
 
     def __enter__(self):
         return self
@@ -241,22 +234,44 @@ class Session:
     def __exit__(self, *exc):
         self.close()
 
+    def _start(self, t):
+        """Start the deck in a fresh ngspice, paused past time t; raise RunError if it fails."""
+        if self.proc is not None:
+            self.close()
+        self.fresh_runs += 1
+        self.log.append(f"* {MARK} fresh run {self.fresh_runs}, to be paused past {t:.9g} s\n")
+        text = re.sub(r"(?m)^run$", f"stop when time > {t:.9g}\nrun", self.text)
+        (self.folder / "run.sp").write_text(text)
+        (self.folder / "run.txt").unlink(missing_ok=True)
+        self.t_end = 0.0
+        self.proc = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
+        self.proc.stdin.write(f"echo {MARK}\n")
+        self.proc.stdin.flush()
+        why = self._wait()
+        if why:
+            self._fail(why)
+
     def _wait(self):
-        """Read ngspice's output up to the pause mark; raise RunError on an error line or an exit."""
+        """Read ngspice's output up to the pause mark and the waveforms; return why the run
+        failed since the last pause (an error line, an exit, no waveforms), or None."""
+        since = len(self.log)
         for line in self.proc.stdout:
             self.log.append(line)
             if line.strip() == MARK:
                 break
         else:
-            self._fail(f"ngspice ended before its pause (exit code {self.proc.wait()})")
-        bad = [ln for ln in self.log if ERROR_LINE.search(ln)]
+            return f"ngspice ended before its pause (exit code {self.proc.wait()})"
+        bad = [ln for ln in self.log[since:] if ERROR_LINE.search(ln)]
         if bad:
-            self._fail(bad[0].strip())
+            return bad[0].strip()
         try:
             self.data = wave.read_wrdata(self.folder / "run.txt")
         except ValueError as error:
-            self._fail(str(error))
+            return str(error)
         self.t_end = float(self.data["time"][-1])
+        return None
 
     def _fail(self, why):
         self.close()
@@ -267,7 +282,9 @@ class Session:
         if t > self.t_end and self.t_end < self.t_stop * (1 - 1e-9):
             self.proc.stdin.write(f"delete all\nstop when time > {t:.9g}\nresume\n{self.write}\necho {MARK}\n")
             self.proc.stdin.flush()
-            self._wait()
+            if self._wait():
+                # the resume failed: the same deck again from its start, paused past t
+                self._start(t)
         return self.data
 
     def close(self):

@@ -80,3 +80,16 @@ def test_spice_number_known_answers(word, value):
 def test_spice_number_garbled_fails(word):
     with pytest.raises(ValueError):
         vco.spice_number(word)
+
+
+def test_failed_resume_is_made_again_from_the_start(tmp_path):
+    whole = vco.simulate(DECK.format(t_stop="20n"), tmp_path / "whole")
+    with vco.Session(DECK.format(t_stop="20n"), tmp_path / "paused", 7e-9) as run:
+        good = run.write
+        run.write = "wrdata run.txt v(no_such_node)"   # the resume's write fails: an error line
+        data = run.go(13e-9)
+        assert run.fresh_runs == 2 and 13e-9 <= data["time"][-1] < 13.1e-9
+        run.write = good
+        data = run.go(1.0)
+    assert data["time"][-1] == pytest.approx(20e-9)
+    assert np.max(np.abs(np.interp(whole["time"], data["time"], data["v(a)"]) - whole["v(a)"])) < 1e-3

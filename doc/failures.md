@@ -516,3 +516,12 @@ Each entry: what failed, in which run, its cause and its fix.
     reading. The first settling stays 10 ns.
 76. **Mismatch samples of the swing bench ran the low band too**: only the high band has a
     mismatch row (swing_high_mismatch). A sample (SIGNOFF_SEED set) now runs the high band alone.
+77. **A resumed run stopped at its own pause** (the first whole CI run of this round, commit
+    d90571e: `push` at tt, high band, code 0, 1.2 V, and at ff_hot, 1.08 V): ngspice halted at
+    20.24 ns as asked, then on `resume` gave 'Timestep too small; time = 2.02388e-08, timestep =
+    2.7825e-24' at the pause's own time point, and the bench failed (pushing rows unmeasured at
+    two corners). Every other of ~330 pauses in that run went on. Reproduced with `signoff sim
+    push --corner tt`. Fix: a resume that fails is made again as a fresh run of the same deck,
+    paused past the new time (the cost of the earlier reruns from t = 0), and fails the run only
+    if that fails too (tests/test_session.py, a resume whose write fails); the same case then
+    ran on.
