@@ -26,7 +26,7 @@ follow the supply.
 
 ## Results
 
-Figures from the whole CI run of 2026-12-25 on commit dd320d7 (`.ci/run` in a fresh clone on
+Figures from the whole CI run of 2026-12-25 on commit e8a9ca6 (`.ci/run` in a fresh clone on
 this machine, `signoff run signoff/mirto.toml`, every corner: tt 1.2 V 27 °C, ss_cold 1.08 V
 −20 °C, ff_hot 1.32 V 85 °C, with each row's `at` points). The core is simulated from its
 extracted layout (below, "The drawn core"); every other block from its schematic with estimated
@@ -43,12 +43,12 @@ pending stand in `signoff/pending` with their reasons.
 | coil Q, inner turn shorted, 4.967 GHz (5.6–6.0) | 5.80 | 5.80 (coil model) | met |
 | coverage after trim, low band, bottom / top (≤ 3.76 / ≥ 3.86 GHz) | 3.686 / 3.936 | 3.685 (ss_cold, 85 °C, 1.32 V) / 3.940 (tt, −20 °C, 1.08 V) | met |
 | coverage after trim, high band, bottom / top (≤ 4.8 / ≥ 4.967 GHz) | 4.719 / 5.067 | 4.700 (ss_cold, 85 °C, 1.32 V) / 5.068 (tt, 85 °C, 1.08 V) | met |
-| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns) | 127 ns (ss_cold, 85 °C; rerun outside CI) | 112.5 ns (ss_cold, 85 °C); 58.8–105.9 ns elsewhere | met |
-| pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V | 7.3 MHz/V (ss_cold) | met (stretch missed) |
-| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V | 39.4 MHz/V (ss_cold, code 15); 27.9 tt, 28.8 ff_hot (code 0) | pending |
-| swing at the divider input, low / high (≥ 300 mV) | 458 / 384 mV | 448.6 / 389.4 mV (ff_hot, 85 °C) | met |
-| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (sample 4) | 480.5 mV (sample 4); 480.5–549.9 mV | met |
-| supply power, tt (≤ 16 mW) | 11.81 mW | 11.85 mW (high band; low band 5.56 mW) | met |
+| start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns; on the tank, R25) | 127 ns (ss_cold, 85 °C; on the divider input, rerun outside CI) | 112.6 ns (ss_cold, 85 °C); 32.3–106.0 ns elsewhere | met |
+| pushing, low band (≤ 25 MHz/V; stretch 5) | 13.6 MHz/V | 7.3 MHz/V (ss_cold); 6.7 tt, 5.6 ff_hot | met (stretch missed) |
+| pushing, high band (≤ 25 MHz/V; stretch 5) | 53.4 MHz/V | 38.4 MHz/V (ss_cold, code 15); 27.9 tt, 28.2 ff_hot (code 0) | pending |
+| swing at the divider input, low / high (≥ 300 mV) | 458 / 384 mV | 448.6 / 389.8 mV (ff_hot, 85 °C; read 1-3 % low, doc/failures.md 74) | met |
+| swing, high band, 5 mismatch samples (≥ 300 mV) | 498.5 mV (sample 4) | 480.5 mV (sample 4); 480.5–549.8 mV | met |
+| supply power, tt (≤ 16 mW) | 11.81 mW | 11.86 mW (high band; low band 5.56 mW) | met |
 | main function at tt: low / high band after the hop (3.76–3.86 / 4.8–4.967 GHz) | 3.8142 / 4.8722 GHz | 3.8035 / 4.8523 GHz (reads 0.22 / 0.42 % low: `make hop-halving`) | met |
 | divider ratio, low / high band, code 8, every corner (1.99–2.01) | 2.0000 / 2.0001 | 2.0000 / 2.0000 | met |
 | off bank switch V_DG while oscillating (≤ 1.65 V, own row) | 1.647 V | 1.593 V (ff_hot, −20 °C) | met |
@@ -56,7 +56,7 @@ pending stand in `signoff/pending` with their reasons.
 | band-switch drive bsg − ct over 1.08–1.32 V (≤ 3 mV, own row; 5 samples) | 0.35 mV | 0.20 mV (ff_hot); 0.16 mV over the samples | met |
 | band-switch drive settling after bsw_on (≤ 300 ns, own row) | 266 ns | 224.8 ns (ss_cold) | met |
 | band-switch regulator phase margin / ringing (≥ 45°, 0; own rows) | no figure at ss_cold 85 °C | 84.6° (ss_cold, 85 °C), 0 rings | met |
-| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.411 % (ss_cold); 0.941 % tt, 0.913 % ff_hot; samples 1.034–1.376 % | pending |
+| tail current's move over 1.08–1.32 V while oscillating (≤ 1 %, own row; 5 samples) | 1.48 % (ss_cold) | 1.362 % (ss_cold); 0.99 % tt, 0.889 % ff_hot; samples 1.054–1.418 % (±0.1 % with the driver's starting state, doc/failures.md 72) | pending |
 | tail replica loop phase margin / start-up settling / overshoot (≥ 45°, ≤ 150 ns, ≤ 5 %; own rows) | 89.8° / 62 ns / 2.5 % | 89.7° / 59.6 ns / 3.3 % | met |
 | POR: delay after threshold / release VDD / dips missed / idle / falling threshold (own rows) | 74.7 ns / 0.859 V / 0 / 2.45 µA / 0.571 V | the same (no core in its bench) | met |
 | divider load alone, 3.6 and 5.1 GHz, 300 and 700 mV (1.99–2.01, own row) | 2.0000 | 2.0000 | met |
@@ -70,7 +70,12 @@ envelope of 34.4 mV (the first build: ~10 mV, R21). The whole-circuit runs (star
 integrate trapezoidally with the step at the plan's 8 ps bound while oscillating (25 points a
 period at 5 GHz; doc/failures.md 60); the hop's error from `make hop-halving` (4 ps, a truncation
 bound an eighth as large; tt, extracted core): 3.8119 / 4.8727 GHz, settling 150.1 / 37.7 ns,
-least envelope 2.9 / 33.9 mV, bank node 1.591 V. Short runs (cover, push, swing, power, tail)
+least envelope 2.9 / 33.9 mV, bank node 1.591 V. The start-up run ends once every period's
+peak of the tank has held within 2 % of the bench's own settled amplitude for 300 ns (en +
+400-500 ns in this run, en + 1.4 µs at the latest), and reads t90 on the tank (R25; doc/failures.md
+73). A short run that has not settled goes on from where it stands (one ngspice run paused and
+resumed, `mirto.vco.Session`; a resume that fails is made again from the start, doc/failures.md
+72, 77). Short runs (cover, push, swing, power, tail)
 start the band-switch driver from a settling of the run's own deck, so that a mismatch sample
 draws the same devices (doc/failures.md 62, 70); in the push bench the drive must also have
 settled to 1 mV, since the high band moves ~0.5 MHz per mV of it (doc/failures.md 61). The
@@ -78,49 +83,48 @@ pushing shares are in doc/pushing.md.
 
 ### CI
 
-One whole `.ci/run` in a fresh clone on this machine (8 cores), 2026-12-25, commit dd320d7:
-build (the core drawn and extracted), 180 tests and the layout rules, then `signoff run
-signoff/mirto.toml` (spec 2475 s, faults 269 s: buf_tail_tenth caught; SIGNOFF OPEN, every row
-that failed on the pending list) and `signoff run signoff/mirto_core.toml` (SIGNOFF PASS):
-2804 s (46.7 min) in all, against the 30 minutes asked (pending `ci_time`). A second whole run
-in a fresh clone, on commit a436502 (the same design; this README, `signoff/pending`'s reasons and
-doc/crossings.md changed), ended the same way in 2576 s (42.9 min; spec 2285 s, faults 232 s);
-the commit after it changes only this README and the ci_time reason in `signoff/pending`.
-Commit c4930ea then mends what a review of the change found (the driver benches load
-bsw_rdy as the core's NAND does, doc/failures.md 64; the settled-state bookkeeping of
-`mirto/vco.py` in one place): `bswdc` and `bswloop` reread the same figures, the 180 tests
-pass, and a whole clean-clone run of it ended the same way (SIGNOFF OPEN / PASS) in 2593 s
-(43.2 min), every figure as in the first run but bswdc's in their last digits (0.165 mV,
-224.8 ns); the commit after it changes only this README. Points and run
-times of the first run (dd320d7; the second gave the same figures and points) (`scripts/ci_record.py build/signoff/mirto/spec`; "points" counts every
-ngspice run under the bench, trims and the band-switch driver's settling runs included; a
-run's time is from its first file to its last, beside up to seven others):
+One whole `.ci/run` in a fresh clone on this machine (8 cores), with `../shared` beside it,
+2026-12-25, commit e8a9ca6: build (the core drawn and extracted), 206 tests and the layout
+rules, then `signoff run signoff/mirto.toml` (spec 1566 s, faults 164 s: buf_tail_tenth
+caught; SIGNOFF OPEN, every row that failed on the pending list) and `signoff run
+signoff/mirto_core.toml` (SIGNOFF PASS): 1784 s (29.7 min) in all, the 30 minutes asked. Its
+spec benches took 205 CPU-min and the fault's six swing runs about 10 more: over the 200
+CPU-min that a 2-core machine's 120 minutes allow (pending `ci_time`). signoff starts the
+benches in an order of its own: the hop's single run began 17 min into the spec and ended it.
+Six push runs resumed badly and were made again from their start (doc/failures.md 77); their
+first try's points are not counted below. Points and run times (`scripts/ci_record.py
+build/signoff/mirto/spec`; "points" counts every ngspice run under the bench, trims and the
+band-switch driver's settling runs included, a paused run's from its wrdata file; a run's time
+is from its first file to its last, beside up to seven others):
 
 | bench | runs | points | longest run (min) | CPU (min) |
 |---|---|---|---|---|
-| startup | 6 | 1,469,230 | 15.0 | 83.9 |
-| cover | 12 | 1,529,152 | 7.6 | 78.8 |
-| push | 3 | 664,295 | 16.3 | 44.1 |
-| swing | 11 | 640,276 | 5.8 | 37.5 |
-| osc | 3 | 387,286 | 7.3 | 21.5 |
-| tailmm | 5 | 340,141 | 3.4 | 16.0 |
-| tail | 3 | 303,845 | 5.5 | 15.4 |
-| hop | 1 | 212,009 | 10.9 | 10.9 |
-| bswloop | 6 | 333,808 | 1.5 | 8.5 |
-| bswdc | 8 | 324,161 | 0.8 | 6.0 |
-| por | 3 | 38,167 | 0.7 | 2.0 |
-| power | 1 | 30,883 | 1.6 | 1.6 |
+| cover | 12 | 1,218,629 | 5.5 | 56.8 |
+| startup | 6 | 692,562 | 6.8 | 35.5 |
+| push | 3 | 502,687 | 9.8 | 27.4 |
+| swing | 11 | 389,275 | 3.1 | 20.4 |
+| osc | 3 | 387,286 | 6.4 | 18.9 |
+| tail | 3 | 197,432 | 3.5 | 10.0 |
+| tailmm | 5 | 200,648 | 2.0 | 9.8 |
+| hop | 1 | 202,818 | 9.6 | 9.6 |
+| bswloop | 6 | 333,808 | 1.3 | 7.5 |
+| bswdc | 8 | 324,228 | 0.8 | 6.0 |
+| por | 3 | 38,167 | 0.6 | 1.9 |
+| power | 1 | 21,688 | 1.0 | 1.0 |
 | div | 3 | 163,296 | 0.2 | 0.6 |
-| tailloop | 3 | 13,573 | 0.1 | 0.2 |
+| tailloop | 3 | 13,573 | 0.0 | 0.1 |
 | coil | 1 | 602 | 0.0 | 0.0 |
-| all | | 6.45 M | | 327 |
+| all | | 4.69 M | | 205 |
 
-Against the earlier CI run (commit 65a57f1: spec 78 min, 8.10 M points, 545 CPU-min), the
-whole-circuit runs take ~60 % of their points (start-up ~400 k → ~245 k a run, hop 278 k →
-212 k; doc/failures.md 60) and cover runs ~75 % (the driver's state reused within a bench
-process); the push bench's settled-drive reruns add back a little. That is still 2.2 times the
-plan's 3 M points and 1.4 times its 30 minutes: the start-up runs alone, 1.4 µs after en at
-25 points a period (R17, R18), are 1.5 M.
+Against the CI run of commit dd320d7 (46.7 min in all, spec 6.45 M points, 327 CPU-min): the
+start-up runs end once the tank has held (~115 k points a run against ~245 k); a short run found
+unsettled goes on from where it stands instead of running again from t = 0; the band-switch
+driver's settling ends once its drive holds (~150-300 ns against 600 ns, at a 100 ps bound);
+and a swing mismatch sample runs only the high band that its row judges (doc/failures.md
+72-76). An earlier whole run of this round (commit d90571e, 28.4 min) lost two push runs to a
+failed resume, mended in e8a9ca6; its other figures were those above. What is left is spread
+over the benches: cover's twelve `at` points each trim both bands again, and every
+whole-circuit run spends 37.5 k points before en at its 8 ps bound.
 
 ## The drawn core
 
