@@ -57,6 +57,8 @@ def held(t_en, reference):
             return False
         tp, vp = wave.envelope(t, data[TANK_P] - data[TANK_N])
         last = vp[tp >= t[-1] - HOLD_S]
+        # at least half the periods that 300 ns hold at the gap between the bands: a tank that
+        # died or left the band has no envelope to hold
         return last.size >= HOLD_S * vco.GAP_HZ / 2 and bool(np.all(np.abs(last - reference) <= SETTLE_TOL * reference))
     return check
 
