@@ -24,6 +24,8 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
+include doc/Makefile.inc
 
 # The drawn core: Magic runs layout/mirto_core.tcl (the kit's generators), then the GDS gets the
 # layers that Magic leaves out (layout/fix_gds.py). The extraction adds the varicaps to Magic's.
@@ -96,3 +98,23 @@ layout-png: venv
 
 clean:
 	rm -rf build
+
+# The model's full curves at the typical corner, outside CI (doc/record/*.csv; mirto/curves.py):
+# all 16 codes over Vtune 0-1.2 V, and phase noise against offset with each term. The corner's
+# header and cells' netlist (the core's extraction) come from a short run of the power bench.
+CURVES := build/curves
+$(CURVES)/cells/.done: all
+	@rm -rf $(CURVES)/cells && mkdir -p $(CURVES)
+	signoff sim signoff/mirto.toml power --corner tt --samples 0 -j 1 --out $(CURVES)/cells > $(CURVES)/cells.log 2>&1 \
+	  || { cat $(CURVES)/cells.log; exit 1; }
+	touch $@
+CURVE_FILES = $(CURVES)/cells/spec/power/tt/header.spice $(CURVES)/cells/spec/power/tt/cells.spice
+tuning-curves: $(CURVES)/cells/.done
+	@$(MAKE) --no-print-directory -j2 $(CURVES)/tuning_b0.csv $(CURVES)/tuning_b1.csv
+	{ cat $(CURVES)/tuning_b0.csv; tail -n +3 $(CURVES)/tuning_b1.csv; } > doc/record/tuning.csv
+$(CURVES)/tuning_b%.csv: $(CURVES)/cells/.done
+	$(PY) -m mirto.curves tuning $(CURVE_FILES) $(CURVES)/tuning $@ $* > $(CURVES)/tuning_b$*.log 2>&1 \
+	  || { tail $(CURVES)/tuning_b$*.log; exit 1; }
+pn-curves: $(CURVES)/cells/.done
+	$(PY) -m mirto.curves pn $(CURVE_FILES) $(CURVES)/pn doc/record/phase_noise.csv | tee $(CURVES)/pn.log
+.PHONY: tuning-curves pn-curves

@@ -225,7 +225,7 @@ class Session:
         # the deck's control block ends without quitting; ngspice then reads the pipe, whose first
         # line marks the pause (also when the deck failed to load and its block never ran)
         self.text = re.sub(r"(?m)^quit$", "* (paused: see mirto.vco.Session)", text)
-        self.log, self.proc, self.fresh_runs = [], None, 0
+        self.log, self.proc, self.fresh_runs, self.alters = [], None, 0, []
         self._start(t_first)
 
     def __enter__(self):
@@ -277,14 +277,38 @@ class Session:
         self.close()
         raise RunError(f"ngspice failed in {self.folder}: {why}")
 
+    def alter(self, line):
+        """Change the paused circuit (an ngspice `alter` line, e.g. 'alter itk dc = 5e-05'): it
+        holds from the pause on. A fresh run made after a failed resume makes the same changes
+        at the same times."""
+        if not line.startswith("alter "):
+            raise RunError(f"paused run: not an alter line: {line!r}")
+        self.alters.append((self.t_end, line))
+        self.proc.stdin.write(line + "\n")
+        self.proc.stdin.flush()
+
+    def _resume(self, t):
+        self.proc.stdin.write(f"delete all\nstop when time > {t:.9g}\nresume\n{self.write}\necho {MARK}\n")
+        self.proc.stdin.flush()
+        return self._wait()
+
     def go(self, t):
         """Run on past time t (to the deck's end at most); return the waveforms so far."""
         if t > self.t_end and self.t_end < self.t_stop * (1 - 1e-9):
-            self.proc.stdin.write(f"delete all\nstop when time > {t:.9g}\nresume\n{self.write}\necho {MARK}\n")
-            self.proc.stdin.flush()
-            if self._wait():
-                # the resume failed: the same deck again from its start, paused past t
-                self._start(t)
+            if self._resume(t):
+                # the resume failed: the same deck again from its start, paused past t, with the
+                # same changes made at the times they were made
+                alters, self.alters = self.alters, []
+                if not alters:
+                    self._start(t)
+                else:
+                    self._start(alters[0][0])
+                    for k, (t_at, line) in enumerate(alters):
+                        if t_at > self.t_end and self._resume(t_at):
+                            self._fail(f"a fresh run failed again before {t_at:.4g} s")
+                        self.alter(line)
+                    if self._resume(t):
+                        self._fail(f"a fresh run failed again before {t:.4g} s")
         return self.data
 
     def close(self):
@@ -504,8 +528,11 @@ def held(header, netlist, state, vct):
 
 
 def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, edit=None, settles=SETTLE_S,
-              with_data=False, drive_drift=None):
-    """One short run: deck, ngspice, figures; with probes (or with_data), also the waveforms.
+              with_data=False, drive_drift=None, then=None):
+    """One short run: deck, ngspice, figures; with probes (or with_data), also the waveforms;
+    then: a function then(session, data, run) called on the paused run once it has been
+    measured (more windows of the same run after a change, e.g. the model's slopes), whose
+    result is returned after the run's.
     edit: a function that changes the deck's text (a bench's own copy); settles: the settling
     times, first try and longer ones; drive_drift: as in measure.
 
@@ -531,6 +558,9 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, 
                 try:
                     run = measure(data, band, settle=settle, settled=state["bsg"] - state["ct"] if state else None,
                                   drive_drift=drive_drift)
+                    if then is not None:
+                        extra = then(session, data, run)
+                        data = session.data
                     break
                 except DriveError as error:
                     if band == 0:
@@ -554,4 +584,6 @@ def oscillate(header, netlist, band, code, vtune, folder, probes=(), tmax=None, 
     if band == 1:
         held(header, netlist, state, run.vct_v)
     run = dataclasses.replace(run, points=points)
+    if then is not None:
+        return run, extra
     return (run, data) if probes or with_data else run

@@ -1,15 +1,20 @@
 # MIRTO control logic and its mixed-signal neighbours (included by the top Makefile).
-# Every target here writes under build/rtl only.
+# Every target here writes under build/rtl, and `make logic` under build/logic, only.
 #
 #   make rtl        synthesis of rtl/mirto_ctrl.sv to the kit's cells (Yosys), and the Icarus
 #                   image of the gate netlist that ngspice's d_cosim loads (simulation="ivlng")
+#   make logic      the logic's self-checking bench and reset test (tb/logic) on the gate netlist
+#                   and the RTL, as signoff's bench `logic` runs them; logs under build/logic
 
 RTL_BUILD   := build/rtl
 RTL_CELLDIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: rtl
+.PHONY: rtl logic
 
 rtl: $(RTL_BUILD)/mirto_ctrl.vvp
+
+logic: rtl venv
+	$(PY) -m mirto.bench_logic
 
 # Gate netlist: yosys (read_slang, synth, dfflibmap, abc, opt_clean) against the typical Liberty.
 $(RTL_BUILD)/mirto_ctrl_syn.v: rtl/mirto_ctrl.sv rtl/synth.tcl
