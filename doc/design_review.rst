@@ -267,13 +267,21 @@ Found on the build with the core drawn and extracted. Rows still open stand in
        2.5 MHz: ~-90 dBc/Hz in the high band.
      - fatal
      - Open: gate filter outside the regulator's loop, quieter reference.
-     - Not built: the model's FM term and the .noise bench (pending ``phase_noise_high``).
+     - The model's FM term for bsg - ct (bench ``model``, every corner): .noise of the
+       regulator copy of tb/bsw_loop.sp, loop closed, with mirto_bias's reference; slope from a
+       short run with the regulator's target stepped, and from the coil block. Measured (signoff
+       sim, extracted core): 219 nV/rtHz at 2.5 MHz at tt, 0.385 MHz/mV, -91.2 dBc/Hz; the fix is
+       open (pending ``phase_noise_high``).
    * - R24
      - The tail's RC filter sits inside the replica loop: the tail copies the reference
        chain's noise (~-113 dBc/Hz at 6.4 MHz, low band).
      - fatal
      - Open: the loop regulates its own node, the tail gate filtered outside it.
-     - Not built: the model's FM term (pending ``phase_noise_low``).
+     - The model's FM term for the tail current (bench ``model``, every corner): .noise of the
+       tail into ct (mirto_bias with the core's tail), slope from a short run with 1.5 % more
+       current into ct and from the tank block. Measured (signoff sim, extracted core): 0.21
+       nA/rtHz at 6.4 MHz, -36.8 MHz/mA, -119.4 dBc/Hz at tt in the low band; the fix is open
+       (pending ``phase_noise_low``).
    * - R25
      - t90 and the settled-window guard read after the limiting buffer.
      - serious

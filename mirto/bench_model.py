@@ -52,8 +52,11 @@ V_REF = 0.6                      # the agreement row's Vtune and the short runs'
 FM = {0: 6.4e6, 1: 2.5e6}        # offsets of the phase-noise rows
 NAMES = {0: "low", 1: "high"}
 DI_TAIL = {0: 35e-6, 1: 110e-6}  # ~1.5 % of each band's tail current, pushed into ct
-I_KICK = 8e-9                    # into the regulator's reference node: about -5 mV of bsg - ct (tt)
-K_SETTLES = (30e-9, 60e-9, 100e-9)   # after a change: first look, then longer
+F_ERR_STOP = 3.0                 # %: a model this far off the short runs estimates nothing more
+DV_BSG_MODEL = 5e-3             # the model's own step of bsg - ct (coil block)
+I_KICK = 25e-9                   # into the regulator's reference node: about -5 mV of bsg - ct at tt
+K_SETTLE_TAIL = 10e-9            # after a step of the tail current (the tank's and ct's own time)
+K_SETTLE_BSG = 30e-9             # after a step of the regulator's target (its loop, tau 10-16 ns)
 AMP_RATIOS = (0.9, 1.1)          # tank block drives, about the short run's amplitude
 F_GRID = (3.0e9, 6.0e9, 301)     # coil block sweep
 PERIODS, MEASURED, STEPS = 10, 6, 100   # tank block: periods run, the last ones measured, points a period
@@ -167,25 +170,41 @@ def tone(t, x, f_lo, f_hi):
     return f, float(math.hypot(c, s))
 
 
-def window(session, band, t_from, settled_bsg):
-    """Measure the paused run on after a change at t_from: settle, then two windows; a fixed
-    count of longer settlings; never accepted unsettled."""
+def window(session, band, settle, drive_v):
+    """Measure the paused run on after a change: settle, then two windows of whole periods; a
+    fixed count of longer settlings (a change that has not settled is measured later, never
+    accepted unsettled). drive_v: the drive before the change; the window's own drive must lie
+    within 10 mV of it (the drive moves a few mV by design here, R8's guard stands for the run)."""
+    t_from = session.t_end
     t_meas = vco.WINDOW / vco.F_NOMINAL[band]
-    for extra in K_SETTLES:
+    for extra in (settle, 2 * settle, 4 * settle):
         data = session.go(t_from + extra + t_meas)
         try:
-            return vco.measure(data, band, settle=t_from + extra, settled=settled_bsg,
+            return vco.measure(data, band, settle=t_from + extra, settled=drive_v,
                                drive_drift=vco.DRIVE_DRIFT_V if band == 1 else None)
         except vco.DriftError:
             continue
         except vco.DriveError as error:
             raise vco.RunError(f"after a slope's change: {error}") from None
-    raise vco.RunError(f"not settled {K_SETTLES[-1] * 1e9:.0f} ns after a slope's change")
+    raise vco.RunError(f"not settled {4 * settle * 1e9:.0f} ns after a slope's change")
 
 
-def short_run(header, netlist, folder, band, code):
-    """The short run at (band, code, V_REF) and its slopes: (Run, {k_tail, k_bsg, dv_bsg,
-    ripple_v, ripple_hz})."""
+def step_slope(session, band, on, off, settle, base):
+    """A slope from a step and back: the run with the change (on), then without it (off); the
+    change's effect against the mean of the windows before and after it, so that a slow drift of
+    the run (the drive's and the tail filter's own settling) cancels to first order. Returns
+    (the window with the change, the window after, the df it caused)."""
+    drive = base.bsg_ct_v if band == 1 else None
+    session.alter(on)
+    r_on = window(session, band, settle, drive)
+    session.alter(off)
+    r_off = window(session, band, settle, r_on.bsg_ct_v if band == 1 else None)
+    return r_on, r_off, r_on.f_hz - (base.f_hz + r_off.f_hz) / 2
+
+
+def short_run(header, netlist, folder, band, code, slopes=False):
+    """The short run at (band, code, V_REF); with slopes, its slopes from the same paused run:
+    (Run, {k_tail, k_bsg, dv_bsg, ripple_v, ripple_hz}), else (Run, {})."""
     def edit(text):
         add = "* slopes: current pushed into the centre tap; into the drive's reference node\nitk vdd xdut.ct dc 0\n"
         if band == 1:
@@ -194,23 +213,21 @@ def short_run(header, netlist, folder, band, code):
         text = text.replace(line, add + line)
         # room for the slopes' windows after the run's own (a paused run goes only as far as asked)
         tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", text)
-        room = 2 * (K_SETTLES[-1] + vco.WINDOW / vco.F_NOMINAL[band])
+        room = 8 * (4 * K_SETTLE_BSG + vco.WINDOW / vco.F_NOMINAL[band])
         return text.replace(tran[0], f".tran {tran[1]} {vco.spice_number(tran[2]) + room:.6g} 0 {tran[3]}")
 
     def then(session, data, run):
         out = {}
-        settled = run.bsg_ct_v if band == 1 else None
-        session.alter(f"alter itk dc = {DI_TAIL[band]:.6g}")
-        r = window(session, band, session.t_end, settled)
-        out["k_tail"] = model.slope(0.0, run.f_hz, DI_TAIL[band], r.f_hz)
+        r_on, r_off, df = step_slope(session, band, f"alter itk dc = {DI_TAIL[band]:.6g}", "alter itk dc = 0",
+                                     K_SETTLE_TAIL, run)
+        out["k_tail"] = df / DI_TAIL[band]
         if band == 1:
-            session.alter("alter itk dc = 0")
-            session.alter(f"alter ikb dc = {I_KICK:.6g}")
-            r2 = window(session, band, session.t_end, settled)
-            dv = r2.bsg_ct_v - run.bsg_ct_v
+            r2_on, r2_off, df = step_slope(session, band, f"alter ikb dc = {I_KICK:.6g}", "alter ikb dc = 0",
+                                           K_SETTLE_BSG, r_off)
+            dv = r2_on.bsg_ct_v - (r_off.bsg_ct_v + r2_off.bsg_ct_v) / 2
             if not 1e-3 <= abs(dv) <= 20e-3:
                 raise vco.RunError(f"the regulator's target moved {dv * 1e3:.2f} mV, not 1-20 mV")
-            out["k_bsg"] = model.slope(run.bsg_ct_v, run.f_hz, r2.bsg_ct_v, r2.f_hz)
+            out["k_bsg"] = df / dv
             out["dv_bsg"] = dv
             d = session.data
             t = d["time"]
@@ -222,6 +239,8 @@ def short_run(header, netlist, folder, band, code):
                 raise vco.RunError(str(error)) from None
         return out
 
+    if not slopes:
+        return vco.oscillate(header, netlist, band, code, V_REF, folder), {}
     return vco.oscillate(header, netlist, band, code, V_REF, folder, edit=edit, then=then)
 
 
@@ -308,16 +327,19 @@ quit
 # --- 4. tank block -----------------------------------------------------------------------------
 
 def tank_block(header, netlist, folder, band, points, i_tail, vct0, bsg_ct):
-    """Large-signal G_T, C_T and the common mode at each of points [(code, vtune, amp)]: p and n
-    driven with sines of differential peak amp about a common mode fed with the tail's current."""
+    """Large-signal G_T, C_T and the common mode at each of points [(code, vtune, amp[, i_tail])]:
+    p and n driven with sines of differential peak amp about a common mode fed with the tail's
+    current (i_tail unless the point gives its own)."""
     fd = vco.F_NOMINAL[band]
     step = 1 / (fd * STEPS)
     t_stop = PERIODS / fd                 # the measured periods end here; the run goes a little further
     gate = "ebsg bsg cm vol={bsgct}" if band == 1 else "vbsg bsg 0 dc 0"
     runs = []
-    for k, (code, vt, amp) in enumerate(points):
-        params = "\n".join(f"alterparam {n}={v}" for n, v in (bits(code) | {"vt": vt, "amp": round(amp, 6)}).items())
-        runs.append(f"{params}\nreset\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
+    points = [p if len(p) == 4 else (*p, i_tail) for p in points]
+    for k, (code, vt, amp, it) in enumerate(points):
+        params = "\n".join(f"alterparam {n}={v}" for n, v in
+                           (bits(code) | {"vt": vt, "amp": round(amp, 6), "itail": f"{it:.6g}"}).items())
+        runs.append(f"{params}\nreset\n{varactors()}\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
                     f"wrdata tank_{k}.txt v(p) v(n) i(vp) i(vn) v(cm)\ndestroy all")
     first = bits(points[0][0]) | {"vt": points[0][1], "amp": round(points[0][2], 6)}
     text = f"""* model: tank block, band {band}: the tank without its coil, driven at the oscillation's amplitude
@@ -347,7 +369,7 @@ quit
 """
     log = run_deck(text, folder, "tank")
     out = []
-    for k, (code, vt, amp) in enumerate(points):
+    for k, (code, vt, amp, _) in enumerate(points):
         d = read(folder, f"tank_{k}.txt", ["v(p)", "v(n)", "i(vp)", "i(vn)", "v(cm)"])
         t = d["time"]
         vd = d["v(p)"] - d["v(n)"]
@@ -372,7 +394,7 @@ def tank_noise(header, netlist, folder, band, points, bsg_ct):
     runs = []
     for k, (code, vt, vcm, f0) in enumerate(points):
         params = "\n".join(f"alterparam {n}={v}" for n, v in (bits(code) | {"vt": vt, "vcm": round(vcm, 5)}).items())
-        runs.append(f"{params}\nreset\nnoise v(p,n) iin lin 2 {f0:.6g} {f0 * 1.001:.6g}\nsetplot noise1\n"
+        runs.append(f"{params}\nreset\n{varactors()}\nnoise v(p,n) iin lin 2 {f0:.6g} {f0 * 1.001:.6g}\nsetplot noise1\n"
                     f"wrdata noise_{k}.txt inoise_spectrum\ndestroy all")
     first = bits(points[0][0]) | {"vt": points[0][1], "vcm": round(points[0][2], 5)}
     text = f"""* model: tank noise block, band {band}: the noise current across p-n at the carrier
@@ -438,7 +460,7 @@ vlink vref vref_bsw dc 0
 .param vct={vct:.5f} voc=2.2
 {body}
 """
-    sweep = f"""* model: band-switch regulator copy, its pump's source swept
+    dc_deck = f"""* model: band-switch regulator copy, its pump's source swept
 {head}
 .control
 dc vap 1.4 3.6 0.01
@@ -449,7 +471,7 @@ quit
 .endc
 .end
 """
-    log = run_deck(sweep, folder, "bsw_sweep")
+    log = run_deck(dc_deck, folder, "bsw_sweep")
     d = read(folder, "sweep.txt", ["v(avp)"])
     v, src = d["v(avp)"], d[next(iter(d))]
     if not (v[0] < vp < v[-1]) or np.any(np.diff(v) <= 0):
@@ -476,22 +498,40 @@ quit
 
 # --- the model at the corner -------------------------------------------------------------------
 
+class Disagrees(Exception):
+    """The model's frequency lies more than F_ERR_STOP % from a short run's."""
+
+    def __init__(self, err_pct):
+        super().__init__(f"{err_pct:.3f} %")
+        self.err_pct = err_pct
+
+
+def solve(fs, y, amps, runs, band):
+    """The model at one point from its two tank-block runs [(G_T, C_T, cm)] at drives amps:
+    (f, amplitude, C_T, common mode)."""
+    f = vco.F_NOMINAL[band]
+    for _ in range(2):      # the coil's loss at the frequency found (it moves with f)
+        g_l = model.at(fs, y, f).real
+        a = model.amplitude([(amps[i], runs[i][0]) for i in range(2)], g_l)
+        c = model.interp_at([(amps[i], runs[i][1]) for i in range(2)], a)
+        f = model.solve_frequency(fs, y, c)
+    return f, a, c, model.interp_at([(amps[i], runs[i][2]) for i in range(2)], a)
+
+
 def band_model(header, netlist, folder, band, say):
-    """Every run of one band; returns {(code, vtune): figures} and the band's own figures."""
+    """Every run of one band; returns the short runs, the model at each (code, vtune), the
+    phase noise there, the blocks' figures and the points simulated."""
     name = NAMES[band]
     pts = 0
     shorts = {}
     for code in CODES:
-        run, slopes = short_run(header, netlist, folder / f"short_b{band}_c{code}", band, code)
+        run, slopes = short_run(header, netlist, folder / f"short_b{band}_c{code}", band, code, slopes=code == 8)
         shorts[code] = (run, slopes)
         pts += run.points
         say(f"{name}_c{code}_f_tr_ghz", run.f_hz / 1e9, 5)
         say(f"{name}_c{code}_tank_tr_v", run.tank_v, 4)
         say(f"{name}_c{code}_vct_tr_v", run.vct_v, 4)
-        say(f"{name}_c{code}_k_tail_mhz_per_ma", slopes["k_tail"] / 1e9, 3)
-        if band == 1:
-            say(f"{name}_c{code}_k_bsg_mhz_per_mv", slopes["k_bsg"] / 1e9, 4)
-    ref, _ = shorts[8]
+    ref, slopes = shorts[8]
     bsg_ct = ref.bsg_ct_v if band == 1 else 0.0
     i_tail, s_tail, p = tail_block(header, netlist, folder / f"tail_b{band}", band, ref.vct_v)
     pts += p
@@ -499,29 +539,57 @@ def band_model(header, netlist, folder, band, say):
     say(f"{name}_tail_noise_na", math.sqrt(s_tail) * 1e9, 4)
     fs, y, p = coil_block(header, netlist, folder / f"coil_b{band}", band, ref.vct_v, bsg_ct)
     pts += p
-    # tank block: two drives about each code's short-run amplitude, at every Vtune
+    if band == 1:
+        fs2, y2, p = coil_block(header, netlist, folder / "coil_b1_kick", band, ref.vct_v, bsg_ct + DV_BSG_MODEL)
+        pts += p
+    # tank block: two drives about each code's short-run amplitude, at every Vtune, at the tail's
+    # current and at DI_TAIL more (the model's own slope to the tail current)
     grid = [(code, vt) for code in CODES for vt in VTUNES]
-    drives = [(code, vt, shorts[code][0].tank_v * r) for code, vt in grid for r in AMP_RATIOS]
+    drives = [(code, vt, shorts[code][0].tank_v * r, i_tail + di)
+              for code, vt in grid for di in (0.0, DI_TAIL[band]) for r in AMP_RATIOS]
     tank, p = tank_block(header, netlist, folder / f"tank_b{band}", band, drives, i_tail, ref.vct_v, bsg_ct)
     pts += p
     solved = {}
     for j, (code, vt) in enumerate(grid):
-        runs = tank[2 * j: 2 * j + 2]
-        amps = [drives[2 * j + i][2] for i in range(2)]
-        f = vco.F_NOMINAL[band]
+        amps = [drives[4 * j + i][2] for i in range(2)]
         try:
-            # the coil's loss at the frequency found, twice (it moves with f)
-            for _ in range(2):
-                g_l = model.at(fs, y, f).real
-                a = model.amplitude([(amps[i], runs[i][0]) for i in range(2)], g_l)
-                c = model.interp_at([(amps[i], runs[i][1]) for i in range(2)], a)
-                f = model.solve_frequency(fs, y, c)
+            f, a, c, vcm = solve(fs, y, amps, tank[4 * j: 4 * j + 2], band)
+            f_di, _, _, _ = solve(fs, y, amps, tank[4 * j + 2: 4 * j + 4], band)
+            k_bsg = None
+            if band == 1:
+                k_bsg = (model.solve_frequency(fs2, y2, c) - f) / DV_BSG_MODEL
         except model.ModelError as error:
             raise vco.RunError(f"band {band} code {code} Vtune {vt}: {error}") from None
-        vcm = model.interp_at([(amps[i], runs[i][2]) for i in range(2)], a)
-        solved[(code, vt)] = {"f": f, "amp": a, "c": c, "vcm": vcm,
-                              "c_eff": model.c_eff(fs, y, c, f), "l_eff": model.l_eff(f, model.at(fs, y, f)),
-                              "g_l": model.at(fs, y, f).real}
+        solved[(code, vt)] = {"f": f, "amp": a, "c": c, "vcm": vcm, "c_eff": model.c_eff(fs, y, c, f),
+                              "g_l": model.at(fs, y, f).real, "k_tail_model": (f_di - f) / DI_TAIL[band],
+                              "k_bsg_model": k_bsg}
+    # the frequency against the short runs: a model off by more than F_ERR_STOP builds no phase
+    # noise (the bench prints its agreement figure and stops: the rows it leaves are not measured)
+    for code in CODES:
+        err = (solved[(code, V_REF)]["f"] - shorts[code][0].f_hz) / shorts[code][0].f_hz * 100
+        say(f"{name}_c{code}_f_err_pct", err, 3)
+        if abs(err) > F_ERR_STOP:
+            raise Disagrees(abs(err))
+    # the slopes: the model's at each point (a tank-block step of the tail current, a coil-block
+    # step of bsg - ct), raised where the short run's at code 8, V_REF is steeper than the
+    # model's there (never lowered: where the two differ the estimate takes the larger)
+    anchor = solved[(8, V_REF)]
+
+    def raise_to(k_tr, k_model):
+        return max(1.0, abs(k_tr / k_model)) if k_model else math.inf
+
+    scale = {"tail": raise_to(slopes["k_tail"], anchor["k_tail_model"])}
+    say(f"{name}_k_tail_tr_mhz_per_ma", slopes["k_tail"] / 1e9, 3)
+    say(f"{name}_k_tail_model_mhz_per_ma", anchor["k_tail_model"] / 1e9, 3)
+    if band == 1:
+        scale["bsg"] = raise_to(slopes["k_bsg"], anchor["k_bsg_model"])
+        say(f"{name}_k_bsg_tr_mhz_per_mv", slopes["k_bsg"] / 1e9, 4)
+        say(f"{name}_k_bsg_model_mhz_per_mv", anchor["k_bsg_model"] / 1e9, 4)
+        say(f"{name}_dv_bsg_tr_mv", slopes["dv_bsg"] * 1e3, 2)
+    for term, k in scale.items():
+        if not math.isfinite(k):
+            raise vco.RunError(f"band {band}: the model's {term} slope is zero at code 8")
+        say(f"{name}_k_{term}_raise", k, 3)
     noise, p = tank_noise(header, netlist, folder / f"tnoise_b{band}", band,
                           [(code, vt, solved[(code, vt)]["vcm"], solved[(code, vt)]["f"]) for code, vt in grid], bsg_ct)
     pts += p
@@ -539,10 +607,12 @@ def band_model(header, netlist, folder, band, say):
     for j, (code, vt) in enumerate(grid):
         s = solved[(code, vt)]
         s["s_i"] = noise[j]
+        s["k_tail"] = s["k_tail_model"] * scale["tail"]
         terms = {"tank": model.leeson_tank(noise[j], s["c_eff"], s["amp"], fm),
-                 "tail": model.fm_term(shorts[code][1]["k_tail"], s_tail, fm)}
+                 "tail": model.fm_term(s["k_tail"], s_tail, fm)}
         if band == 1:
-            terms["bsg"] = model.fm_term(shorts[code][1]["k_bsg"], s_bsg, fm)
+            s["k_bsg"] = s["k_bsg_model"] * scale["bsg"]
+            terms["bsg"] = model.fm_term(s["k_bsg"], s_bsg, fm)
         s["terms"] = terms
         s["pn"] = model.total(terms.values())
         pn[(code, vt)] = s["pn"]
@@ -576,9 +646,7 @@ def main():
             points += p
             for code in CODES:
                 f_tr = shorts[code][0].f_hz
-                f_m = solved[(code, V_REF)]["f"]
-                errs[(band, code)] = abs(f_m - f_tr) / f_tr * 100
-                say(f"{name}_c{code}_f_err_pct", (f_m - f_tr) / f_tr * 100, 3)
+                errs[(band, code)] = abs(solved[(code, V_REF)]["f"] - f_tr) / f_tr * 100
             (code, vt), worst = model.worst(pn)
             s = solved[(code, vt)]
             say(f"pn_{name}_dbc", worst, 2)
@@ -608,6 +676,11 @@ def main():
                 say("spur_pump_mhz", sl["ripple_hz"] / 1e6, 1)
                 say("spur_ripple_mv", sl["ripple_v"] * 1e3, 3)
         say("f_err_pct", max(errs.values()), 3)
+    except Disagrees as error:
+        say("f_err_pct", error.err_pct, 3)
+        print(f"model: its frequency lies {error.err_pct:.3f} % from a short run's (more than {F_ERR_STOP} %): "
+              "no phase noise is estimated from it", file=sys.stderr)
+        return 0
     except (vco.RunError, model.ModelError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

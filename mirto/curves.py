@@ -71,33 +71,32 @@ def tuning(header, cells, folder, band):
 
 
 def pn(header, cells, folder, band):
-    run, slopes = bm.short_run(header, cells, folder / "short", band, 8)
+    run, slopes = bm.short_run(header, cells, folder / "short", band, 8, slopes=True)
     bsg_ct = run.bsg_ct_v if band == 1 else 0.0
     i_tail, (fm_t, s_tail), _ = bm.tail_block(header, cells, folder / "tail", band, run.vct_v, sweep=PN_SWEEP)
     fs, y, _ = bm.coil_block(header, cells, folder / "coil", band, run.vct_v, bsg_ct)
-    drives = [(8, bm.V_REF, run.tank_v * r) for r in bm.AMP_RATIOS]
+    drives = [(8, bm.V_REF, run.tank_v * r, i_tail + di) for di in (0.0, bm.DI_TAIL[band]) for r in bm.AMP_RATIOS]
     tank, _ = bm.tank_block(header, cells, folder / "tank", band, drives, i_tail, run.vct_v, bsg_ct)
-    f = vco.F_NOMINAL[band]
-    amps = [d[2] for d in drives]
-    for _ in range(2):
-        g_l = model.at(fs, y, f).real
-        a = model.amplitude([(amps[i], tank[i][0]) for i in range(2)], g_l)
-        c = model.interp_at([(amps[i], tank[i][1]) for i in range(2)], a)
-        f = model.solve_frequency(fs, y, c)
-    vcm = model.interp_at([(amps[i], tank[i][2]) for i in range(2)], a)
+    amps = [d[2] for d in drives[:2]]
+    f, a, c, vcm = bm.solve(fs, y, amps, tank[:2], band)
+    f_di, _, _, _ = bm.solve(fs, y, amps, tank[2:], band)
+    # the slopes as in the model bench: the model's, raised to the short run's where steeper
+    k_tail = max(abs((f_di - f) / bm.DI_TAIL[band]), abs(slopes["k_tail"]))
     (s_i,), _ = bm.tank_noise(header, cells, folder / "tnoise", band, [(8, bm.V_REF, vcm, f)], bsg_ct)
     c_eff = model.c_eff(fs, y, c, f)
     s_bsg = None
     if band == 1:
+        fs2, y2, _ = bm.coil_block(header, cells, folder / "coil_kick", band, run.vct_v, bsg_ct + bm.DV_BSG_MODEL)
+        k_bsg = max(abs((model.solve_frequency(fs2, y2, c) - f) / bm.DV_BSG_MODEL), abs(slopes["k_bsg"]))
         (fm_b, s_bsg), _, _ = bm.bsg_noise(header, cells, folder / "bsw_noise", run.vct_v, vco._LAST["state"]["vp"],
                                           sweep=PN_SWEEP)
         if not np.allclose(fm_b, fm_t):
             raise vco.RunError("the two .noise sweeps' offsets differ")
     rows = []
     for k, fm in enumerate(fm_t):
-        terms = {"tank": model.leeson_tank(s_i, c_eff, a, fm), "tail": model.fm_term(slopes["k_tail"], s_tail[k], fm)}
+        terms = {"tank": model.leeson_tank(s_i, c_eff, a, fm), "tail": model.fm_term(k_tail, s_tail[k], fm)}
         if band == 1:
-            terms["bsg"] = model.fm_term(slopes["k_bsg"], s_bsg[k], fm)
+            terms["bsg"] = model.fm_term(k_bsg, s_bsg[k], fm)
         tot = model.total(terms.values())
         rows.append((band, 8, bm.V_REF, fm, tot, terms["tank"], terms["tail"], terms.get("bsg", float("nan"))))
         print(f"band {band} {fm / 1e6:.3f} MHz: {tot:.1f} dBc/Hz " + " ".join(f"{k} {v:.1f}" for k, v in terms.items()),
@@ -110,7 +109,8 @@ def main(argv=None):
     if len(argv) not in (5, 6) or argv[0] not in ("tuning", "pn"):
         print(__doc__.strip().splitlines()[-4], file=sys.stderr)
         return 2
-    kind, header, cells, folder, out = argv[0], argv[1], argv[2], Path(argv[3]), Path(argv[4])
+    kind, folder, out = argv[0], Path(argv[3]).resolve(), Path(argv[4])
+    header, cells = str(Path(argv[1]).resolve()), str(Path(argv[2]).resolve())
     bands = (int(argv[5]),) if len(argv) == 6 else (0, 1)
     os.environ.setdefault("SPICE_USERINIT_DIR", str(bm.ROOT / "sim"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")

@@ -162,3 +162,57 @@ def test_slope_and_pushing():
     assert model.pushing({"tail": 16e6, "bank": 22e6, "buf": -3e6}) == pytest.approx(35e6)
     with pytest.raises(model.ModelError):
         model.pushing({})
+
+
+# --- the model bench's own measurements (mirto.bench_model) ---------------------------------
+
+from mirto import bench_model, vco  # noqa: E402
+
+
+def test_tone_finds_the_pump_ripple():
+    t = np.linspace(0, 60e-9, 6001)
+    x = 1.2 + 2e-3 * np.sin(2 * np.pi * 140e6 * t + 0.3) + 1e-5 * t / 60e-9 + 0.05 * np.sin(2 * np.pi * 9.8e9 * t)
+    f, peak = bench_model.tone(t, x, 30e6, 1e9)
+    assert f == pytest.approx(140e6, rel=0.01)
+    assert peak == pytest.approx(2e-3, rel=0.03)
+    # a record too short for three periods of any tone in the band fails
+    with pytest.raises(model.ModelError):
+        bench_model.tone(t[t < 15e-9], x[t < 15e-9], 30e6, 1e9)
+
+
+def test_printed_reads_one_value_and_fails_otherwise():
+    log = "Doing analysis\ni(vsense) = 7.4990971541e-03\nngspice done\n"
+    assert bench_model.printed(log, "i(vsense)") == pytest.approx(7.4990971541e-3)
+    with pytest.raises(vco.RunError):
+        bench_model.printed("no value here\n", "i(vsense)")
+    with pytest.raises(vco.RunError):
+        bench_model.printed(log + log, "i(vsense)")
+    with pytest.raises(vco.RunError):
+        bench_model.printed("i(vsense) = 7.49e-0x3\n", "i(vsense)")
+
+
+def test_regulator_copy_is_closed_and_driven(tmp_path, monkeypatch):
+    body = bench_model.regulator_copy()
+    assert "vbrk ax axb dc 0" in body
+    assert "lbrk" not in body and "vinj" not in body
+    assert "vap avoc 0 dc {voc} ac 1" in body
+    # a copy that lost its loop break fails
+    text = (bench_model.ROOT / "tb" / "bsw_loop.sp").read_text().replace("lbrk ax axb 1k\n", "")
+    (tmp_path / "tb").mkdir()
+    (tmp_path / "tb" / "bsw_loop.sp").write_text(text)
+    monkeypatch.setattr(bench_model, "ROOT", tmp_path)
+    with pytest.raises(vco.RunError):
+        bench_model.regulator_copy()
+
+
+def test_read_fails_on_a_missing_column_or_a_truncated_file(tmp_path):
+    (tmp_path / "a.txt").write_text(" frequency zr zi\n 3e9 1 2\n 3.01e9 1 2\n")
+    d = bench_model.read(tmp_path, "a.txt", ["zr", "zi"])
+    assert d["zr"][0] == 1
+    with pytest.raises(vco.RunError):
+        bench_model.read(tmp_path, "a.txt", ["inoise_spectrum"])
+    (tmp_path / "b.txt").write_text(" frequency zr zi\n 3e9 1\n")
+    with pytest.raises(vco.RunError):
+        bench_model.read(tmp_path, "b.txt", ["zr"])
+    with pytest.raises(vco.RunError):
+        bench_model.read(tmp_path, "c.txt", ["zr"])

@@ -525,3 +525,39 @@ Each entry: what failed, in which run, its cause and its fix.
     paused past the new time (the cost of the earlier reruns from t = 0), and fails the run only
     if that fails too (tests/test_session.py, a resume whose write fails); the same case then
     ran on.
+
+## The model (mirto.model, bench `model`)
+
+78. **A tank block with its common mode held by a source did not limit** (tt, high band, code 8,
+    Vtune 0.6 V; p and n driven with sines about a fixed 0.524 V, the short run's centre tap):
+    the pair's mean current rose with the drive (7.4 mA at 0.60 V, 8.2 mA at 0.67 V) and its
+    large-signal conductance barely moved (-9.02 and -8.97 mS against the coil's 7.93 mS), so the
+    amplitude balance extrapolated to 2.3 V. In the oscillator the tail fixes the pair's mean
+    current and the centre tap falls as the swing grows. Fix: the block's common mode floats,
+    fed with the tail's current (from the tail block) through a 10 pF node; the balance then
+    came at 0.698 V (short run 0.669 V) and f at -0.31 % from the short run. The low band with
+    the source held had agreed by chance (-0.29 %).
+79. **Parameters changed on one line took no effect**: the tank block's points were set with
+    `alterparam a=1 alterparam b=2 ...` on one line; ngspice took the first only, and the second
+    point ran at the first one's drive (the block's own check caught it: 'the drive's
+    fundamental is 0.7166 sin, not 0.8762 sin'). Fix: one alterparam a line.
+80. **The slopes' windows ran past the short run's end** (`model`, tt, high band): the paused run
+    stops at its deck's .tran end (settle 70 ns + windows), so the second slope window found no
+    data ('empty window'). Fix: the model's copy of the deck ends later; a paused run goes only
+    as far as asked, so the runs without slopes cost nothing more.
+81. **The band-switch drive drifts while the slopes are measured** (tt, high band, code 0; 95 ns
+    of one paused run): bsg - ct fell from 1.195 V at 15 ns to 1.185 V at 95 ns, about 1 mV per
+    10 ns at first, whatever was stepped, and a 20 nA step into the regulator's reference node
+    read as -12 mV, past the run's 10 mV drive guard. At 0.4-0.55 MHz per mV this drift is worth
+    more than the tail current's step (110 uA, ~0.2 MHz). Fix: each slope is a step and back, and
+    the change's effect is taken against the mean of the windows before and after it (a linear
+    drift cancels); the reference step is 25 nA (8 nA moved it -1.5 mV at tt and -0.8 mV at ss_cold, below the 1 mV the bench asks). Not mended: the drive has not
+    settled to 1 mV in the 10 ns short runs of the other benches either (the push bench asks
+    1 mV between its two windows, which a slow drift passes: design review R29).
+82. **The short run's slope to the tail current in the high band is below the step's
+    resolution** (tt, code 8: -0.03 MHz/mA for a 110 uA step; the model's tank block gives
+    +1.43 MHz/mA, the first cut's notes +3.5 to +14): scaling the model's slopes to the short
+    run's ratio at code 8 would have set every high-band tail term to zero. The FM terms use the
+    model's slope at each point, raised (never lowered) to the short run's where that is steeper
+    at code 8, V 0.6 V: low band x1.33 (-36.8 against -27.7 MHz/mA), high band x1 for both the
+    tail and bsg - ct (0.385 against the model's 0.437 MHz/mV).
