@@ -206,8 +206,9 @@ def read_rules(path):
     return rows
 
 
-def read_optional(path, columns, numeric):
-    """Rows of an optional table (None when the file is absent), numbers checked."""
+def read_optional(path, columns, numeric, may_be_empty=()):
+    """Rows of an optional table (None when the file is absent), numbers checked; a column in
+    may_be_empty may hold an empty field (a term that the row's band has not: None)."""
     path = Path(path)
     if not path.is_file():
         return None
@@ -216,7 +217,7 @@ def read_optional(path, columns, numeric):
         raise DatasheetError(f"{path}: no rows")
     for n, r in enumerate(rows, 2):
         for c in numeric:
-            r[c] = num(r[c], f"{path}: row {n} {c}")
+            r[c] = None if (c in may_be_empty and r[c] == "") else num(r[c], f"{path}: row {n} {c}")
     return rows
 
 
@@ -232,6 +233,8 @@ def fom(pn_dbc, f0_hz, fm_hz, p_mw):
 def at_offset(fm, dbc, offset):
     """dBc/Hz at `offset`, linear in dB against log10(fm) between the two nearest offsets; None
     outside the offsets given."""
+    if any(x is None for x in dbc):
+        return None
     fm, dbc = np.asarray(fm, dtype=float), np.asarray(dbc, dtype=float)
     order = np.argsort(fm)
     fm, dbc = fm[order], dbc[order]
@@ -1074,6 +1077,8 @@ class Sheet:
                 fm = [r["fm_hz"] for r in rs]
                 for col, lab, style in (("total_dbc", "total", "-"), ("tank_dbc", "tank", "--"),
                                         ("tail_dbc", "tail FM", ":"), ("bsg_dbc", "bsg FM", "-.")):
+                    if any(r[col] is None for r in rs):
+                        continue       # no such term in this band (bsg - ct: high band only)
                     ax.semilogx(fm, [r[col] for r in rs], style, lw=1.1, label=lab)
                 lim = self.rec.limits.get(f"phase_noise_{band_name}")
                 if lim and lim["max"]:
@@ -1308,7 +1313,8 @@ def code_reset(path):
 def build(record, tuning, phase_noise, out, readme, root=ROOT):
     rec = Record(record)
     tun = read_optional(tuning, TUNING_COLUMNS, ["band", "code", "vtune_v", "f_ghz"])
-    pn = read_optional(phase_noise, PN_COLUMNS, ["band", "code", "vtune_v", "fm_hz", "total_dbc", "tank_dbc", "tail_dbc", "bsg_dbc"])
+    pn = read_optional(phase_noise, PN_COLUMNS, ["band", "code", "vtune_v", "fm_hz", "total_dbc", "tank_dbc", "tail_dbc", "bsg_dbc"],
+                       may_be_empty=("bsg_dbc",))
     sheet = Sheet(rec, tun, pn, read_pending(root / "signoff/pending"), pushing_tables(root / "doc/pushing.md"),
                   top_ports(root / "spice/mirto.spice"), code_reset(root / "rtl/mirto_ctrl.sv"), out)
     Path(out).mkdir(parents=True, exist_ok=True)
