@@ -6,7 +6,8 @@ Walks SPEC_FOLDER/BENCH/RUN/ (one RUN folder a corner, at-point or sample), adds
 'No. of Data Rows' that ngspice printed in every log under it (every simulation of that run,
 trim and settling runs included; a paused run's rows are counted in its wrdata file), and takes each run's wall time from the first to the last
 file it wrote. Prints a Markdown table: bench, runs, points, longest run (min), CPU (min).
-Exits 1 when the folder is missing or a run folder holds no ngspice log.
+Exits 1 when the folder is missing or a run folder holds an ngspice deck (*.sp) but no ngspice
+log; a run that holds no deck at all (the logic's Icarus bench, the flow) counts 0 points.
 """
 import re
 import sys
@@ -38,6 +39,8 @@ def run_figures(run):
     files = [p for p in run.rglob("*") if p.is_file() and not p.is_symlink()]
     times = [p.stat().st_mtime for p in files]
     wall = (max(times) - min(times)) if times else 0.0
+    if not found and not any(p.suffix == ".sp" for p in run.rglob("*.sp")):
+        return 0, wall      # a bench that runs no ngspice at all (logic: Icarus; flow: OpenROAD)
     return (points if found else None), wall
 
 

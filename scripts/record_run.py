@@ -87,9 +87,11 @@ def number(text, where):
 
 def command_lines(path):
     """Figures, trim runs and failure lines of a command bench's log (command.log, post.log).
-    Every non-blank line must be a `name = number` figure, a `# ...` comment or a
-    `BENCH failed: ...` line; a `# trim` comment must be a whole trim line."""
+    Every non-blank line must be a `name = number` figure, a `# ...` comment, a
+    `BENCH failed: ...` line or the bench's own `BENCH: ...` account of a step; a `# trim`
+    comment must be a whole trim line."""
     figures, trims, failed = [], [], []
+    bench = Path(path).parent.parent.name     # spec/BENCH/RUN/command.log
     for n, line in enumerate(need(path).read_text(errors="replace").splitlines(), 1):
         s = line.strip()
         if not s:
@@ -109,6 +111,8 @@ def command_lines(path):
         if m:
             failed.append(m.group(2))
             continue
+        if s.startswith(f"{bench}: "):
+            continue        # the bench's own account of a step (e.g. flow: which log holds it)
         raise RecordError(f"{path}:{n}: unparsed line: {line!r}")
     return figures, trims, failed
 

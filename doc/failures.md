@@ -561,3 +561,16 @@ Each entry: what failed, in which run, its cause and its fix.
     model's slope at each point, raised (never lowered) to the short run's where that is steeper
     at code 8, V 0.6 V: low band x1.33 (-36.8 against -27.7 MHz/mA), high band x1 for both the
     tail and bsg - ct (0.385 against the model's 0.437 MHz/mV).
+83. **The model fault ran the whole model three times** (planned cost: the fault reruns its row
+    at every corner, ~7 CPU-min a corner). The fault (a slipped label in the driver, swb3 from
+    l_sw3) puts the low band 3.6-4.8 % off the model at code 8, and a model that far off can
+    estimate nothing else. Fix: the bench stops once a band's model lies more than 3 % from a
+    short run, after printing f_err_pct; the rows it leaves are not measured, and so fail. In CI
+    the fault's three runs then took about 2.5 min each. The design's own runs agree within
+    0.40 % and never come near it.
+84. **CI went from 29.7 to 41.8 min** (commit 6c8b7c5, fresh clone, 8 cores): the model (0.65 M
+    points, 25 CPU-min in its three runs), the flow (one CPU-minute), and two more faults (the
+    model fault's three runs beside buf_tail_tenth's six swing runs: 477 s of faults against
+    164 s). The spec's benches gave the same points as before (4.69 M besides the model), but
+    took 1959 s against 1566 s. Not mended in this build: `ci_time` stays open, with the CPU
+    budget of the next issues.
