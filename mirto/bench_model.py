@@ -37,7 +37,6 @@ model, or from the short runs where named _tr. Exits non-zero when a run or a bl
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -61,21 +60,6 @@ AMP_RATIOS = (0.9, 1.1)          # tank block drives, about the short run's ampl
 F_GRID = (3.0e9, 6.0e9, 301)     # coil block sweep
 PERIODS, MEASURED, STEPS = 10, 6, 100   # tank block: periods run, the last ones measured, points a period
 T_RIPPLE = 40e-9                 # the drive's ripple is read over the run's last 40 ns
-
-
-def run_deck(text, folder, name):
-    """Run one ngspice deck in folder; return its log. RunError on an error line or exit."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [ln for ln in log.splitlines() if vco.ERROR_LINE.search(ln)]
-    if done.returncode != 0 or bad:
-        raise vco.RunError(f"ngspice failed in {folder}/{name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return log
 
 
 def read(folder, name, columns):
@@ -143,6 +127,13 @@ xdiv vddl 0 ibd outp outn cml_div2
 
 def varactors():
     return vco.varactor_update("")
+
+
+def at_point(params):
+    """Control lines that move a block deck to its next point: one alterparam a line (several on
+    one line take only the first, doc/failures.md 79), a reset, and the varactors' temperature
+    update again (the reset drops an altermod: every run at 85 C stopped without it)."""
+    return "\n".join(f"alterparam {n}={v}" for n, v in params.items()) + f"\nreset\n{varactors()}"
 
 
 # --- 1. short runs with their slopes --------------------------------------------------------
@@ -275,7 +266,7 @@ quit
 """
     # xcore's ports: vdd vss p n ct t1 t2 vtg tail_hi vtune sw3..sw0 swb3..swb0 bsg bsw_rdy; the
     # bank all off (its S/D to VDD), vtune 0, bsg 0: none of them carries the tail's current
-    log = run_deck(text, folder, "tail")
+    log = vco.batch(text, folder, "tail")
     nz = read(folder, "noise.txt", ["onoise_spectrum"])
     i_tail = printed(log, "i(vsense)")
     if not i_tail > 0:
@@ -315,7 +306,7 @@ quit
 .endc
 .end
 """
-    log = run_deck(text, folder, "coil")
+    log = vco.batch(text, folder, "coil")
     d = read(folder, "coil.txt", ["zr", "zi"])
     try:
         fs, y = model.coil_admittance(d["frequency"], d["zr"] + 1j * d["zi"])
@@ -337,9 +328,7 @@ def tank_block(header, netlist, folder, band, points, i_tail, vct0, bsg_ct):
     runs = []
     points = [p if len(p) == 4 else (*p, i_tail) for p in points]
     for k, (code, vt, amp, it) in enumerate(points):
-        params = "\n".join(f"alterparam {n}={v}" for n, v in
-                           (bits(code) | {"vt": vt, "amp": round(amp, 6), "itail": f"{it:.6g}"}).items())
-        runs.append(f"{params}\nreset\n{varactors()}\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
+        runs.append(f"{at_point(bits(code) | {'vt': vt, 'amp': round(amp, 6), 'itail': f'{it:.6g}'})}\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
                     f"wrdata tank_{k}.txt v(p) v(n) i(vp) i(vn) v(cm)\ndestroy all")
     first = bits(points[0][0]) | {"vt": points[0][1], "amp": round(points[0][2], 6)}
     text = f"""* model: tank block, band {band}: the tank without its coil, driven at the oscillation's amplitude
@@ -359,7 +348,6 @@ xbuf vdd 0 p n vbn outp outn mirto_buf
 {DIVIDER}
 .ic v(cm)={vct0:.5f}
 .control
-{varactors()}
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}
@@ -367,7 +355,7 @@ quit
 .endc
 .end
 """
-    log = run_deck(text, folder, "tank")
+    log = vco.batch(text, folder, "tank")
     out = []
     for k, (code, vt, amp, _) in enumerate(points):
         d = read(folder, f"tank_{k}.txt", ["v(p)", "v(n)", "i(vp)", "i(vn)", "v(cm)"])
@@ -393,8 +381,7 @@ def tank_noise(header, netlist, folder, band, points, bsg_ct):
     gate = "vbsg bsg 0 dc {vcm+bsgct}" if band == 1 else "vbsg bsg 0 dc 0"
     runs = []
     for k, (code, vt, vcm, f0) in enumerate(points):
-        params = "\n".join(f"alterparam {n}={v}" for n, v in (bits(code) | {"vt": vt, "vcm": round(vcm, 5)}).items())
-        runs.append(f"{params}\nreset\n{varactors()}\nnoise v(p,n) iin lin 2 {f0:.6g} {f0 * 1.001:.6g}\nsetplot noise1\n"
+        runs.append(f"{at_point(bits(code) | {'vt': vt, 'vcm': round(vcm, 5)})}\nnoise v(p,n) iin lin 2 {f0:.6g} {f0 * 1.001:.6g}\nsetplot noise1\n"
                     f"wrdata noise_{k}.txt inoise_spectrum\ndestroy all")
     first = bits(points[0][0]) | {"vt": points[0][1], "vcm": round(points[0][2], 5)}
     text = f"""* model: tank noise block, band {band}: the noise current across p-n at the carrier
@@ -411,7 +398,6 @@ xbuf vdd 0 p n vbn outp outn mirto_buf
 {DIVIDER}
 iin p n dc 0 ac 1
 .control
-{varactors()}
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}
@@ -419,7 +405,7 @@ quit
 .endc
 .end
 """
-    log = run_deck(text, folder, "tnoise")
+    log = vco.batch(text, folder, "tnoise")
     out = []
     for k in range(len(points)):
         d = read(folder, f"noise_{k}.txt", ["inoise_spectrum"])
@@ -471,7 +457,7 @@ quit
 .endc
 .end
 """
-    log = run_deck(dc_deck, folder, "bsw_sweep")
+    log = vco.batch(dc_deck, folder, "bsw_sweep")
     d = read(folder, "sweep.txt", ["v(avp)"])
     v, src = d["v(avp)"], d[next(iter(d))]
     if not (v[0] < vp < v[-1]) or np.any(np.diff(v) <= 0):
@@ -489,7 +475,7 @@ quit
 .endc
 .end
 """
-    log += run_deck(noise, folder, "bsw_noise")
+    log += vco.batch(noise, folder, "bsw_noise")
     nz = read(folder, "noise.txt", ["onoise_spectrum"])
     if sweep:
         return (nz["frequency"], nz["onoise_spectrum"] ** 2), voc, points_in(log)

@@ -58,13 +58,7 @@ def tuning(header, cells, folder, band):
     drives = [(c, v, a) for c, v in grid for a in DRIVES]
     tank, _ = bm.tank_block(header, cells, folder / "tank", band, drives, i_tail, vct, bsg_ct)
     for j, (code, vt) in enumerate(grid):
-        runs = tank[2 * j: 2 * j + 2]
-        f = vco.F_NOMINAL[band]
-        for _ in range(2):
-            g_l = model.at(fs, y, f).real
-            a = model.amplitude([(DRIVES[i], runs[i][0]) for i in range(2)], g_l)
-            c = model.interp_at([(DRIVES[i], runs[i][1]) for i in range(2)], a)
-            f = model.solve_frequency(fs, y, c)
+        f, a, _, _ = bm.solve(fs, y, DRIVES, tank[2 * j: 2 * j + 2], band)
         rows.append((band, code, vt, f / 1e9, a))
         print(f"band {band} code {code} vtune {vt}: {f / 1e9:.5f} GHz, {a:.3f} V", flush=True)
     return rows

@@ -170,21 +170,29 @@ quit
 """
 
 
-def simulate(text, folder):
-    """Run one deck in folder (made if absent); return the waveforms. Raises RunError."""
+def batch(text, folder, name="run"):
+    """Run one deck, NAME.sp, in batch mode in folder (made if absent); return ngspice's log
+    (kept as NAME.log). Raises RunError on a non-zero exit or an error line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    (folder / "run.txt").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     bad = [ln for ln in log.splitlines() if ERROR_LINE.search(ln)]
     if done.returncode != 0 or bad:
-        raise RunError(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
+        where = folder if name == "run" else f"{folder}/{name}"
+        raise RunError(f"ngspice failed in {where}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def simulate(text, folder):
+    """Run one deck in folder (made if absent); return the waveforms of its run.txt. Raises RunError."""
+    (Path(folder) / "run.txt").unlink(missing_ok=True)
+    batch(text, folder)
     try:
-        return wave.read_wrdata(folder / "run.txt")
+        return wave.read_wrdata(Path(folder) / "run.txt")
     except ValueError as error:
         raise RunError(str(error)) from None
 
