@@ -572,5 +572,23 @@ Each entry: what failed, in which run, its cause and its fix.
     points, 25 CPU-min in its three runs), the flow (one CPU-minute), and two more faults (the
     model fault's three runs beside buf_tail_tenth's six swing runs: 477 s of faults against
     164 s). The spec's benches gave the same points as before (4.69 M besides the model), but
-    took 1959 s against 1566 s. Not mended in this build: `ci_time` stays open, with the CPU
+    took 1959 s against 1566 s. The run of commit 19e964b (the same benches and figures) took
+    37.9 min (spec 1740 s, faults 468 s, 230 CPU-min in the spec). Not mended in this build: `ci_time` stays open, with the CPU
     budget of the next issues.
+
+## The logic's flow (flow/, bench `flow`)
+
+85. **por_n as a clock from the start**: the clock-tree builder balanced the flops' reset pins
+    against their clock pins and put 14 buffers on the reset net, which undid the release delay of
+    the two kit delay cells; recovery failed by -0.135 ns at the slow corner. Fix: por_n is data
+    until the tree is built (flow/cts_post.tcl), then a second clock, asynchronous to en, whose
+    recovery at the reset pins is checked against the write through the delay cells.
+86. **A same-edge check on every por_n path** gave a false -994 ns on flop-to-flop and input paths.
+    Fix: the check is limited to por_n to the flops' reset pins (flow/mirto_ctrl.sdc).
+87. **The placer removed the two delay cells as buffers** (timing-driven placement): recovery slack
+    fell to +0.02 ns and the routed design no longer matched the RTL. Protecting them from the start
+    stopped the tree builder ('cannot disconnect term A of dont_touch u_pordly0') and then the
+    resizer (RSZ-3006). Fix: placement by wire length only, the cells fixed after the placement's
+    repair (flow/keep_delay.tcl), and flow/sta.tcl fails unless both cells are there unchanged.
+88. **The platform's own tracks and layer adjustment** routed clean but took 11 + 13 s against
+    4 + 6 s: flow/tracks.tcl and flow/fastroute.tcl use the pitches of `signoff help closing`.
