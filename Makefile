@@ -71,7 +71,7 @@ hop-halving: all
 
 # Each block's shortest bench at the specification's crossings, outside CI (doc/crossings.md).
 CROSSINGS := ss_cold_hi ff_hot_lo ss_fastrc ff_slowrc
-CROSS_BENCHES := power swing tail bswdc bswloop por div
+CROSS_BENCHES := power swing tail bswdc bswloop por div hopstress
 crossings: all
 	@mkdir -p build/crossings
 	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \

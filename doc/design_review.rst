@@ -266,22 +266,29 @@ Found on the build with the core drawn and extracted. Rows still open stand in
      - bsg - ct is a second tuning port (~5e8 Hz/V); the regulator passes 0.22 uV/rtHz at
        2.5 MHz: ~-90 dBc/Hz in the high band.
      - fatal
-     - Open: gate filter outside the regulator's loop, quieter reference.
+     - Open. Gate filter outside the regulator's loop: two attempts recorded
+       (doc/failures.md 92, 93): the switch's gate leaks 4.7-141 nA over the corners, whose shot
+       noise asks ~4 pF on the gate and whose drop across the filter's ~1.4 Mohm asks a
+       replica to cancel it; the ~7 pC that the gate then needs at enable is more than today's
+       pump brings in 300 ns at ss_cold, so the filter comes with R27's pump.
      - The model's FM term for bsg - ct (bench ``model``, every corner): .noise of the
-       regulator copy of tb/bsw_loop.sp, loop closed, with mirto_bias's reference; slope from a
-       short run with the regulator's target stepped, and from the coil block. Measured (signoff
-       sim, extracted core): 219 nV/rtHz at 2.5 MHz at tt, 0.385 MHz/mV, -91.2 dBc/Hz; the fix is
-       open (pending ``phase_noise_high``).
+       regulator copy of tb/bsw_loop.sp, loop closed; its slope from two short runs with the
+       switch's gate offset +5 and -5 mV from its drive (mirto.bench_model.offset_run), and from
+       the coil block. Pending ``phase_noise_high``.
    * - R24
      - The tail's RC filter sits inside the replica loop: the tail copies the reference
        chain's noise (~-113 dBc/Hz at 6.4 MHz, low band).
      - fatal
-     - Open: the loop regulates its own node, the tail gate filtered outside it.
-     - The model's FM term for the tail current (bench ``model``, every corner): .noise of the
-       tail into ct (mirto_bias with the core's tail), slope from a short run with 1.5 % more
-       current into ct and from the tank block. Measured (signoff sim, extracted core): 0.21
-       nA/rtHz at 6.4 MHz, -36.8 MHz/mA, -119.4 dBc/Hz at tt in the low band; the fix is open
-       (pending ``phase_noise_low``).
+     - Fixed: the loop holds its own node vreg (the replicas' gates, through a 0.5 pF / 2.4
+       Mohm split that keeps the tail gates' leakage out of the loop's error); the tail gate vtg
+       takes vreg through ~1.2 Mohm (rhigh) with 5 pF to VDD, corner 9-23 kHz over the corners,
+       outside the loop; a one-shot closes a switch across the R from tail_on's rise and from each
+       change of the high band's leg (tail_hi and bsw_rdy) for 215-346 ns (doc/failures.md
+       94-100).
+     - ``tailloop`` at every corner: rows tail_noise_low (<= 0.03 nA/rtHz at 6.4 MHz) and
+       tail_noise_high (<= 0.1 nA/rtHz at 2.5 MHz), the loop's phase margin with the bypass open
+       and closed, start-up settling and overshoot; the model's FM term of the tail current
+       (bench ``model``). The tail's move with VDD grew (pending ``tail_current_move``, R28).
    * - R25
      - t90 and the settled-window guard read after the limiting buffer.
      - serious
@@ -289,17 +296,24 @@ Found on the build with the core drawn and extracted. Rows still open stand in
        steady tank amplitude of the bench's own short run.
      - ``startup`` at every corner and both temperatures (tank nodes saved);
        tests/test_startup.py. tt, -20 C: tank t90 56.4 ns against 68.5 ns on the divider input
-       (doc/failures.md 73).
+       (doc/failures.md 73); README, "Start-up".
    * - R26
      - The hop's bank-switch stress is judged at tt only; ff, -20 C, 1.32 V may reach ~1.71 V.
      - serious
-     - Open.
-     - No run yet.
+     - Measured, no change needed: the estimate scaled a node voltage, not V_DG. Both hops of
+       mirto_analog at the worst codes (low 0, high 1, Vtune 1.05 V), the code 40 ns ahead of
+       the band: 1.5996 V at ff, -20 C; the code's lead changes nothing (1.6050 V either way at
+       another code pair), so the logic keeps its order (doc/failures.md 101).
+     - Bench ``hopstress`` (tb/hop_stress.sp), row hop_stress_vdg at ff_hot, -20 C in CI; tt,
+       ss_cold, 85 C and the resistor crossings outside CI (doc/failures.md 101,
+       doc/crossings.md).
    * - R27
      - ss, 85 C, 1.08 V: 27 mV of pump headroom against a reference offset of sigma ~40 mV.
      - serious
-     - Open.
-     - No run yet (bswdc and push samples at that point).
+     - Open: a pump tripler (spare shunt current 43 uA at ss_cold) and a reference sink of
+       twice the area were tried with R23's filter (doc/failures.md 93); they land together.
+     - No row yet: bswdc and push with 5 mismatch samples at ss, 85 C, 1.08 V come with the
+       pump (``signoff/pending``, bsw_gate_filter_and_pump).
    * - R28
      - High-band pushing 39.4 MHz/V: leg 2 behind its series switch, bank junctions at VDD.
      - serious

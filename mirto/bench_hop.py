@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from . import trim, vco, wave, whole
-from .bench_cover import trimmed
+from .bench_cover import trimmed_once
 
 T1 = whole.T_EN
 # the low band starts within 300 ns of t3; the hop up settles in ~180 ns and the hop back in
@@ -66,8 +66,8 @@ def main():
     at_trim.write_text(vco.corner_header(header, vdd=1.2, temp=27))
     codes, points = {}, 0
     for band in (0, 1):
-        result, n = trimmed(str(at_trim), netlist, band, folder, sys.stdout)
-        codes[band], points = result.code, points + n
+        code, n = trimmed_once(str(at_trim), netlist, band, folder, sys.stdout)
+        codes[band], points = code, points + n
     print(f"low_code = {codes[0]}")
     print(f"high_code = {codes[1]}")
     lo, hi, t = codes[0], codes[1], T

@@ -5,11 +5,11 @@ core from its extraction), against short runs of the whole analog top.
 For each band:
   1. Short runs of mirto_analog (mirto.vco, the design as drawn) at codes 0, 8 and 15, Vtune 0.6 V:
      the transistors' frequency for the agreement row, and the operating point (centre tap,
-     band-switch drive) that the blocks are biased at. Each run then goes on (the same paused
-     run) with 1.5 % more current pushed into the centre tap (K_tail, Hz/A), and in the high band
-     with the band-switch regulator's target moved by ~5 mV (a small current into its reference
-     node; K_bsg, Hz/V, from the measured move of bsg - ct); the gate drive's ripple over the
-     last 40 ns gives the pump spur.
+     band-switch drive) that the blocks are biased at. The code-8 run then goes on (the same
+     paused run) with 1.5 % more current pushed into the centre tap (K_tail, Hz/A), and in the
+     high band with the band switch's gate offset by +5 mV and then -5 mV from its drive (a
+     current source across 10 ohm between the drive's node and the gate, in a copy of
+     mirto_analog: K_bsg, Hz/V); the drive's ripple over the last 40 ns gives the pump spur.
   2. Tail block (mirto_bias and the core with p, n and ct held at the short run's centre tap):
      the tail's DC current into ct, and its noise at the offset (.noise through a
      current-controlled source on a 0 V sense).
@@ -18,15 +18,23 @@ For each band:
   4. Tank block (core, buffer and its divider load, the coil left out; p and n driven with
      sines about a common mode that floats on the tail's current): G_T and C_T at each code
      (0, 8, 15) and Vtune (0.15, 0.6, 1.05 V), at two drive amplitudes; the amplitude where
-     G_T + Re Y_L = 0, C_T there, and f from Im Y_L + 2 pi f C_T = 0.
+     G_T + Re Y_L = 0, C_T there, and f from Im Y_L + 2 pi f C_T = 0. The same at the tail's
+     current + 1.5 % (the model's K_tail), with a current into the buffer's bias vbb (K_buf, per
+     volt of its input gate's move) and with the off bank bits' bias lines 5 mV up (K_bank, codes
+     0 and 8; code 15 has no switch off).
   5. Tank noise block (coil, core, buffer at the DC point with ct held at the block's common
-     mode): S_i across p-n at f (.noise), for Leeson's tank term.
+     mode): S_i across p-n at f (.noise), for Leeson's tank term; and a bias noise block (bias,
+     driver cells, coil, core, buffer): the noise of the buffer's input gate and of an off bank
+     switch's node at the offset.
   6. High band: the band-switch regulator's noise, bsg - ct (.noise of the regulator copy of
      tb/bsw_loop.sp, loop closed, its pump's Thevenin source set where the copy's pump node sits
      at the short run's settled value).
-Phase noise at each point: the tank term plus the FM terms of the tail current and of bsg - ct,
-K from the short runs at Vtune 0.6 V of the same code (the FM terms at Vtune 0.15 and 1.05 V use
-the slopes measured at 0.6 V: an approximation, stated in every figure's name and the datasheet).
+Phase noise at each point: the tank term plus one FM term K^2 S / (2 fm^2) for each control node
+that the carrier follows: the tail current, the buffer's input bias, the off bank switches' bias
+(all their lines' noise taken as one node's: an upper bound) and, in the high band, bsg - ct.
+K_tail and K_bsg are the model's at each point, raised to the short run's at code 8, Vtune 0.6 V
+where that is steeper; K_buf and K_bank are the model's at Vtune 0.6 V (the FM terms at Vtune
+0.15 and 1.05 V use the slopes at 0.6 V: an approximation, stated in the datasheet).
 
 Prints: pn_low_dbc (worst at 6.4 MHz over codes 0, 8, 15 and Vtune 0.15, 0.6, 1.05 V), pn_high_dbc
 (2.5 MHz), f_err_pct (largest |f_model - f_tr|/f_tr at codes 0, 8, 15, Vtune 0.6 V, both bands),
@@ -53,9 +61,11 @@ NAMES = {0: "low", 1: "high"}
 DI_TAIL = {0: 35e-6, 1: 110e-6}  # ~1.5 % of each band's tail current, pushed into ct
 F_ERR_STOP = 3.0                 # %: a model this far off the short runs estimates nothing more
 DV_BSG_MODEL = 5e-3             # the model's own step of bsg - ct (coil block)
-I_KICK = 25e-9                   # into the regulator's reference node: about -5 mV of bsg - ct at tt
-K_SETTLE_TAIL = 10e-9            # after a step of the tail current (the tank's and ct's own time)
-K_SETTLE_BSG = 30e-9             # after a step of the regulator's target (its loop, tau 10-16 ns)
+DV_BSG = 5e-3                    # the short run's drive offset, +-5 mV in series with the switch's gate
+R_KB = 10.0                      # ohm: the offset's resistor between the drive and the gate
+I_BUF = 0.4e-6                   # tank block: into the buffer's bias vbb (~13 kohm): ~5 mV at its input gates
+DV_BANK = 5e-3                   # tank block: the off bank bits' bias lines (swb) moved by this
+K_SETTLE_TAIL = 10e-9            # after a step of the tail current or the gate offset (the tank's and ct's own time)
 AMP_RATIOS = (0.9, 1.1)          # tank block drives, about the short run's amplitude
 F_GRID = (3.0e9, 6.0e9, 301)     # coil block sweep
 PERIODS, MEASURED, STEPS = 10, 6, 100   # tank block: periods run, the last ones measured, points a period
@@ -102,7 +112,8 @@ vlo lo 0 dc 0
 iib 0 ibias dc 50u{ac}
 rib ibias 0 1meg
 cib ibias 0 1p
-xbias vdd 0 ibias hi vtg vbn vref_bsw mirto_bias
+* the bias block on, in the band (its tail_hi and bsw_rdy inputs)
+xbias vdd 0 ibias hi {band_hi} {band_hi} vtg vbn vref_bsw mirto_bias
 """
 
 CONTROL_WORD = """vvt vtune 0 dc {vt}
@@ -181,45 +192,56 @@ def window(session, band, settle, drive_v):
 
 
 def step_slope(session, band, on, off, settle, base):
-    """A slope from a step and back: the run with the change (on), then without it (off); the
-    change's effect against the mean of the windows before and after it, so that a slow drift of
-    the run (the drive's and the tail filter's own settling) cancels to first order. Returns
-    (the window with the change, the window after, the df it caused)."""
+    """A slope from a step and back: the run with the change (on: alter lines), then without it
+    (off); the change's effect against the mean of the windows before and after it, so that a
+    slow drift of the run (the drive's and the tail filter's own settling) cancels to first
+    order. Returns (the window with the change, the window after, the df it caused)."""
     drive = base.bsg_ct_v if band == 1 else None
-    session.alter(on)
+    for line in on:
+        session.alter(line)
     r_on = window(session, band, settle, drive)
-    session.alter(off)
+    for line in off:
+        session.alter(line)
     r_off = window(session, band, settle, r_on.bsg_ct_v if band == 1 else None)
     return r_on, r_off, r_on.f_hz - (base.f_hz + r_off.f_hz) / 2
 
 
+def analog_offset_copy(folder):
+    """mirto_analog with the band switch's gate (xcore's bsg pin) on a node of its own, bsgk,
+    which the short run's deck holds at bsg plus the drive offset of the bsg - ct slope: it moves
+    the gate at once, whatever the drive's filter."""
+    text = (ROOT / "spice" / "mirto_analog.spice").read_text()
+    text, n1 = re.subn(r"(?m)^(xcore .*) bsg bsw_rdy mirto_core$",
+                       r"* the band switch's gate on a node of its own: the deck puts the model's drive offset\n"
+                       r"* between bsg and bsgk\n\1 bsgk bsw_rdy mirto_core", text)
+    text, n2 = re.subn(r"(?m)^\.include mirto_coil\.spice", f".include {ROOT}/spice/mirto_coil.spice", text)
+    if (n1, n2) != (1, 1):
+        raise vco.RunError(f"spice/mirto_analog.spice: can't put a source in series with the band switch's gate ({n1}, {n2})")
+    path = Path(folder) / "mirto_analog_kb.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def short_run(header, netlist, folder, band, code, slopes=False):
-    """The short run at (band, code, V_REF); with slopes, its slopes from the same paused run:
-    (Run, {k_tail, k_bsg, dv_bsg, ripple_v, ripple_hz}), else (Run, {})."""
+    """The short run at (band, code, V_REF); with slopes, its slope to the tail current from the
+    same paused run, and in the high band the pump's ripple: (Run, {k_tail[, ripple_v,
+    ripple_hz]}), else (Run, {})."""
     def edit(text):
-        add = "* slopes: current pushed into the centre tap; into the drive's reference node\nitk vdd xdut.ct dc 0\n"
-        if band == 1:
-            add += "ikb 0 xdut.xbsw.x dc 0\n"
+        add = "* slope: current pushed into the centre tap\nitk vdd xdut.ct dc 0\n"
         line = re.search(r"(?m)^\.ic .*$", text)[0]
         text = text.replace(line, add + line)
-        # room for the slopes' windows after the run's own (a paused run goes only as far as asked)
+        # room for the slope's windows after the run's own (a paused run goes only as far as asked)
         tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", text)
-        room = 8 * (4 * K_SETTLE_BSG + vco.WINDOW / vco.F_NOMINAL[band])
+        room = 8 * (4 * K_SETTLE_TAIL + vco.WINDOW / vco.F_NOMINAL[band])
         return text.replace(tran[0], f".tran {tran[1]} {vco.spice_number(tran[2]) + room:.6g} 0 {tran[3]}")
 
     def then(session, data, run):
         out = {}
-        r_on, r_off, df = step_slope(session, band, f"alter itk dc = {DI_TAIL[band]:.6g}", "alter itk dc = 0",
-                                     K_SETTLE_TAIL, run)
+        _, r_off, df = step_slope(session, band, [f"alter itk dc = {DI_TAIL[band]:.6g}"], ["alter itk dc = 0"],
+                                  K_SETTLE_TAIL, run)
         out["k_tail"] = df / DI_TAIL[band]
         if band == 1:
-            r2_on, r2_off, df = step_slope(session, band, f"alter ikb dc = {I_KICK:.6g}", "alter ikb dc = 0",
-                                           K_SETTLE_BSG, r_off)
-            dv = r2_on.bsg_ct_v - (r_off.bsg_ct_v + r2_off.bsg_ct_v) / 2
-            if not 1e-3 <= abs(dv) <= 20e-3:
-                raise vco.RunError(f"the regulator's target moved {dv * 1e3:.2f} mV, not 1-20 mV")
-            out["k_bsg"] = df / dv
-            out["dv_bsg"] = dv
             d = session.data
             t = d["time"]
             last = t >= t[-1] - T_RIPPLE
@@ -235,6 +257,28 @@ def short_run(header, netlist, folder, band, code, slopes=False):
     return vco.oscillate(header, netlist, band, code, V_REF, folder, edit=edit, then=then)
 
 
+def offset_run(header, netlist, folder, code, dv):
+    """A short high-band run at (code, V_REF) with the band switch's gate held dv above its drive
+    from the start: a current source across 10 ohm between the drive's node bsg and the gate
+    bsgk (a copy of mirto_analog with the gate on a node of its own; no current leaves bsg). Two
+    such runs, +5 and -5 mV, give K_bsg. (The same offset made in a paused run, in its windows,
+    stopped the run at the resume after the second change, whatever the source: doc/failures.md
+    91.)"""
+    copy = analog_offset_copy(folder)
+
+    def edit(text):
+        inc = f".include {ROOT}/spice/mirto_analog.spice"
+        if text.count(inc) != 1:
+            raise vco.RunError(f"short-run deck: expected one '{inc}'")
+        text = text.replace(inc, f".include {copy}")
+        line = re.search(r"(?m)^\.ic .*$", text)[0]
+        add = (f"* the drive offset: {dv * 1e3:+.1f} mV, i(ikbs) x 10 ohm between bsg and the switch's gate\n"
+               f"rkb xdut.bsgk xdut.bsg {R_KB:g}\nikbs xdut.bsg xdut.bsgk dc {dv / R_KB:.6g}\n")
+        return text.replace(line, add + line)
+
+    return vco.oscillate(header, netlist, 1, code, V_REF, folder, edit=edit)
+
+
 # --- 2. tail block -----------------------------------------------------------------------------
 
 def tail_block(header, netlist, folder, band, vct, sweep=None):
@@ -243,7 +287,7 @@ def tail_block(header, netlist, folder, band, vct, sweep=None):
     of arrays (offsets, S) over it."""
     hi = "hi" if band == 1 else "lo"
     text = f"""* model: tail block, band {band}: the tail's current into ct held at {vct:.4f} V, and its noise
-{COMMON.format(header=header, netlist=netlist, ac=' ac 1')}
+{COMMON.format(header=header, netlist=netlist, ac=' ac 1', band_hi='hi' if band == 1 else 'lo')}
 * p, n and the band switch's taps at the centre tap (the coil is a short at the offsets)
 vpn pn 0 dc {vct:.5f}
 vsense ct ctq dc 0
@@ -284,7 +328,7 @@ def coil_block(header, netlist, folder, band, vct, bsg_ct):
     gate = f"vbsg bsg 0 dc {vct + bsg_ct:.5f}" if band == 1 else "vbsg bsg 0 dc 0"
     f0, f1, n = F_GRID
     text = f"""* model: coil block, band {band}: the coil with the band switch across its inner-turn taps
-{COMMON.format(header=header, netlist=netlist, ac='')}
+{COMMON.format(header=header, netlist=netlist, ac='', band_hi='hi' if band == 1 else 'lo')}
 .include {ROOT}/spice/mirto_coil.spice
 xcoil p n ct t1 t2 mirto_coil
 vct ct 0 dc {vct:.5f}
@@ -318,21 +362,31 @@ quit
 # --- 4. tank block -----------------------------------------------------------------------------
 
 def tank_block(header, netlist, folder, band, points, i_tail, vct0, bsg_ct):
-    """Large-signal G_T, C_T and the common mode at each of points [(code, vtune, amp[, i_tail])]:
-    p and n driven with sines of differential peak amp about a common mode fed with the tail's
-    current (i_tail unless the point gives its own)."""
+    """Large-signal G_T, C_T, the common mode and the buffer's input gate bias at each of points
+    [(code, vtune, amp[, i_tail[, i_buf, dv_bank]])]: p and n driven with sines of differential
+    peak amp about a common mode fed with the tail's current (i_tail unless the point gives its
+    own); i_buf pushed into the buffer's bias vbb, dv_bank added to the off bank bits' bias
+    lines (0 unless the point gives them)."""
     fd = vco.F_NOMINAL[band]
     step = 1 / (fd * STEPS)
     t_stop = PERIODS / fd                 # the measured periods end here; the run goes a little further
     gate = "ebsg bsg cm vol={bsgct}" if band == 1 else "vbsg bsg 0 dc 0"
     runs = []
-    points = [p if len(p) == 4 else (*p, i_tail) for p in points]
-    for k, (code, vt, amp, it) in enumerate(points):
-        runs.append(f"{at_point(bits(code) | {'vt': vt, 'amp': round(amp, 6), 'itail': f'{it:.6g}'})}\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
-                    f"wrdata tank_{k}.txt v(p) v(n) i(vp) i(vn) v(cm)\ndestroy all")
-    first = bits(points[0][0]) | {"vt": points[0][1], "amp": round(points[0][2], 6)}
+    points = [(tuple(p) + (i_tail, 0.0, 0.0)[len(p) - 3:]) for p in points]
+    for k, (code, vt, amp, it, ib, dvb) in enumerate(points):
+        params = bits(code) | {'vt': vt, 'amp': round(amp, 6), 'itail': f'{it:.6g}', 'ibuf': f'{ib:.6g}',
+                               'dswb': f'{dvb:.6g}'}
+        runs.append(f"{at_point(params)}\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
+                    f"wrdata tank_{k}.txt v(p) v(n) i(vp) i(vn) v(cm) v(xbuf.gp)\ndestroy all")
+    first = bits(points[0][0]) | {"vt": points[0][1], "amp": round(points[0][2], 6), "ibuf": 0, "dswb": 0}
+    word = CONTROL_WORD
+    for k in range(4):
+        old = f"vsb{k} swb{k} 0 dc {{(1-b{k})*vdd}}"
+        if word.count(old) != 1:
+            raise vco.RunError(f"tank block: no line '{old}' in the control word")
+        word = word.replace(old, f"vsb{k} swb{k} 0 dc {{(1-b{k})*(vdd+dswb)}}")
     text = f"""* model: tank block, band {band}: the tank without its coil, driven at the oscillation's amplitude
-{COMMON.format(header=header, netlist=netlist, ac='')}
+{COMMON.format(header=header, netlist=netlist, ac='', band_hi='hi' if band == 1 else 'lo')}
 .include {ROOT}/tb/cml_div2.spice
 .param itail={i_tail:.6g} fd={fd:.6g} bsgct={bsg_ct:.6g} {' '.join(f'{n}={v}' for n, v in first.items())}
 * the common mode floats on the tail's current, which the pair draws through the drives
@@ -341,10 +395,12 @@ ccm cm 0 10p
 vp p cm dc 0 sin(0 {{amp/2}} {{fd}} 0 0 0)
 vn n cm dc 0 sin(0 {{-amp/2}} {{fd}} 0 0 0)
 {gate}
-{CONTROL_WORD}
+{word}
 * the core's tail off (its gate at VDD; the current source stands for it), taps at the common mode
 xcore vdd 0 p n cm cm cm vdd lo vtune sw3 sw2 sw1 sw0 swb3 swb2 swb1 swb0 bsg lo mirto_core
 xbuf vdd 0 p n vbn outp outn mirto_buf
+* the buffer's bias slope: a current into its vbb
+ibk 0 xbuf.vbb dc {{ibuf}}
 {DIVIDER}
 .ic v(cm)={vct0:.5f}
 .control
@@ -357,8 +413,9 @@ quit
 """
     log = vco.batch(text, folder, "tank")
     out = []
-    for k, (code, vt, amp, _) in enumerate(points):
-        d = read(folder, f"tank_{k}.txt", ["v(p)", "v(n)", "i(vp)", "i(vn)", "v(cm)"])
+    for k in range(len(points)):
+        amp = points[k][2]
+        d = read(folder, f"tank_{k}.txt", ["v(p)", "v(n)", "i(vp)", "i(vn)", "v(cm)", "v(xbuf.gp)"])
         t = d["time"]
         vd = d["v(p)"] - d["v(n)"]
         # the current the drives deliver into the tank: out of each source's + node
@@ -367,8 +424,8 @@ quit
             g, c = model.tank_admittance(t, vd, i_d, fd, amp, t_stop - MEASURED / fd, t_stop)
         except model.ModelError as error:
             raise vco.RunError(f"tank block point {k}: {error}") from None
-        cm = float(np.mean(d["v(cm)"][t >= t_stop - MEASURED / fd]))
-        out.append((g, c, cm))
+        last = t >= t_stop - MEASURED / fd
+        out.append((g, c, float(np.mean(d["v(cm)"][last])), float(np.mean(d["v(xbuf.gp)"][last]))))
     return out, points_in(log)
 
 
@@ -385,7 +442,7 @@ def tank_noise(header, netlist, folder, band, points, bsg_ct):
                     f"wrdata noise_{k}.txt inoise_spectrum\ndestroy all")
     first = bits(points[0][0]) | {"vt": points[0][1], "vcm": round(points[0][2], 5)}
     text = f"""* model: tank noise block, band {band}: the noise current across p-n at the carrier
-{COMMON.format(header=header, netlist=netlist, ac='')}
+{COMMON.format(header=header, netlist=netlist, ac='', band_hi='hi' if band == 1 else 'lo')}
 .include {ROOT}/spice/mirto_coil.spice
 .include {ROOT}/tb/cml_div2.spice
 .param bsgct={bsg_ct:.6g} {' '.join(f'{n}={v}' for n, v in first.items())}
@@ -411,6 +468,59 @@ quit
         d = read(folder, f"noise_{k}.txt", ["inoise_spectrum"])
         out.append(float(d["inoise_spectrum"][0]) ** 2)
     return out, points_in(log)
+
+
+# --- 5b. the buffer's and the bank's bias noise -------------------------------------------------
+
+def bias_noise(header, netlist, folder, band, code, vct, bsg_ct):
+    """(S_buf, S_bank) in V^2/Hz at FM[band]: the noise of the buffer's input gate gp (its bias
+    vbb through its rppd) and of the off bank switch's node a0 (its S/D bias through the rppd
+    from the driver cell's output), with the bias block, the driver cells, coil, core, buffer and
+    its load at the DC point, ct held at vct (.noise)."""
+    b = bits(code)
+    levels = {f"l_sw{k}": b[f"b{k}"] for k in (3, 2, 1, 0)} | {f"l_swb{k}": 1 - b[f"b{k}"] for k in (3, 2, 1, 0)}
+    levels |= {"l_tail_on": 1, "l_tail_hi": band, "l_bsw_on": band}
+    sources = "\n".join(f"v{n} {n} 0 dc {{{v}*vdd}}" for n, v in levels.items())
+    outs = "sw3 sw2 sw1 sw0 swb3 swb2 swb1 swb0 tail_on tail_hi bsw_on"
+    gate = f"vbsg bsg 0 dc {vct + bsg_ct:.5f}" if band == 1 else "vbsg bsg 0 dc 0"
+    fm = FM[band]
+    text = f"""* model: bias noise block, band {band}: the buffer's input bias and the bank's S/D bias at the offset
+{COMMON.format(header=header, netlist=netlist, ac=' ac 1', band_hi='hi' if band == 1 else 'lo')}
+.include {ROOT}/spice/mirto_coil.spice
+.include {ROOT}/tb/cml_div2.spice
+{sources}
+xdrv vdd 0 {' '.join(levels)} {outs} mirto_drv
+xcoil p n ct t1 t2 mirto_coil
+vct ct 0 dc {vct:.5f}
+{gate}
+vvt vtune 0 dc {V_REF}
+xcore vdd 0 p n ct t1 t2 vtg tail_hi vtune sw3 sw2 sw1 sw0 swb3 swb2 swb1 swb0 bsg lo mirto_core
+xbuf vdd 0 p n vbn outp outn mirto_buf
+{DIVIDER}
+.control
+{varactors()}
+set wr_singlescale
+set wr_vecnames
+noise v(xbuf.gp) iib lin 2 {fm:.6g} {fm * 1.01:.6g}
+setplot noise1
+wrdata noise_buf.txt onoise_spectrum
+destroy all
+noise v(xcore.a0) iib lin 2 {fm:.6g} {fm * 1.01:.6g}
+setplot noise1
+wrdata noise_bank.txt onoise_spectrum
+quit
+.endc
+.end
+"""
+    log = vco.batch(text, folder, "bias_noise")
+    out = []
+    for name in ("noise_buf.txt", "noise_bank.txt"):
+        d = read(folder, name, ["onoise_spectrum"])
+        v = float(d["onoise_spectrum"][0])
+        if not v > 0:
+            raise vco.RunError(f"bias noise block: {name} gives {v!r} V/rtHz")
+        out.append(v ** 2)
+    return out[0], out[1], points_in(log)
 
 
 # --- 6. band-switch regulator noise ------------------------------------------------------------
@@ -440,7 +550,7 @@ def bsg_noise(header, netlist, folder, vct, vp, sweep=None):
     copy, closed, its reference from mirto_bias, its pump's source set where the copy's pump
     node sits at vp."""
     body = regulator_copy()
-    head = f"""{COMMON.format(header=header, netlist=netlist, ac='')}
+    head = f"""{COMMON.format(header=header, netlist=netlist, ac='', band_hi='hi')}
 * the copy's reference node on the bias block's
 vlink vref vref_bsw dc 0
 .param vct={vct:.5f} voc=2.2
@@ -519,6 +629,11 @@ def band_model(header, netlist, folder, band, say):
         say(f"{name}_c{code}_vct_tr_v", run.vct_v, 4)
     ref, slopes = shorts[8]
     bsg_ct = ref.bsg_ct_v if band == 1 else 0.0
+    if band == 1:
+        r_p = offset_run(header, netlist, folder / "short_b1_c8_up", 8, DV_BSG)
+        r_m = offset_run(header, netlist, folder / "short_b1_c8_down", 8, -DV_BSG)
+        pts += r_p.points + r_m.points
+        slopes["k_bsg"] = (r_p.f_hz - r_m.f_hz) / (2 * DV_BSG)
     i_tail, s_tail, p = tail_block(header, netlist, folder / f"tail_b{band}", band, ref.vct_v)
     pts += p
     say(f"{name}_itail_ma", i_tail * 1e3, 4)
@@ -533,6 +648,11 @@ def band_model(header, netlist, folder, band, say):
     grid = [(code, vt) for code in CODES for vt in VTUNES]
     drives = [(code, vt, shorts[code][0].tank_v * r, i_tail + di)
               for code, vt in grid for di in (0.0, DI_TAIL[band]) for r in AMP_RATIOS]
+    # and the model's slopes to the buffer's input bias (code 8) and to the off bank bits' bias
+    # (codes 0 and 8; code 15 has none off), at V_REF
+    extra = {("buf", 8): (I_BUF, 0.0), ("bank", 8): (0.0, DV_BANK), ("bank", 0): (0.0, DV_BANK)}
+    for (term, code), (ib, dvb) in extra.items():
+        drives += [(code, V_REF, shorts[code][0].tank_v * r, i_tail, ib, dvb) for r in AMP_RATIOS]
     tank, p = tank_block(header, netlist, folder / f"tank_b{band}", band, drives, i_tail, ref.vct_v, bsg_ct)
     pts += p
     solved = {}
@@ -549,6 +669,23 @@ def band_model(header, netlist, folder, band, say):
         solved[(code, vt)] = {"f": f, "amp": a, "c": c, "vcm": vcm, "c_eff": model.c_eff(fs, y, c, f),
                               "g_l": model.at(fs, y, f).real, "k_tail_model": (f_di - f) / DI_TAIL[band],
                               "k_bsg_model": k_bsg}
+    bias_k = {}
+    for j, ((term, code), _) in enumerate(extra.items()):
+        at = 4 * len(grid) + 2 * j
+        amps = [drives[at + i][2] for i in range(2)]
+        base = solved[(code, V_REF)]
+        j0 = 4 * grid.index((code, V_REF))
+        try:
+            f_x = solve(fs, y, amps, tank[at: at + 2], band)[0]
+        except model.ModelError as error:
+            raise vco.RunError(f"band {band} code {code}, {term} bias step: {error}") from None
+        if term == "buf":
+            dv = float(np.mean([tank[at + i][3] - tank[j0 + i][3] for i in range(2)]))
+            if not 1e-3 <= abs(dv) <= 20e-3:
+                raise vco.RunError(f"band {band}: the buffer's bias step moved its input gate {dv * 1e3:.3f} mV, not 1-20 mV")
+        else:
+            dv = DV_BANK
+        bias_k[(term, code)] = (f_x - base["f"]) / dv
     # the frequency against the short runs: a model off by more than F_ERR_STOP builds no phase
     # noise (the bench prints its agreement figure and stops: the rows it leaves are not measured)
     for code in CODES:
@@ -571,11 +708,18 @@ def band_model(header, netlist, folder, band, say):
         scale["bsg"] = raise_to(slopes["k_bsg"], anchor["k_bsg_model"])
         say(f"{name}_k_bsg_tr_mhz_per_mv", slopes["k_bsg"] / 1e9, 4)
         say(f"{name}_k_bsg_model_mhz_per_mv", anchor["k_bsg_model"] / 1e9, 4)
-        say(f"{name}_dv_bsg_tr_mv", slopes["dv_bsg"] * 1e3, 2)
     for term, k in scale.items():
         if not math.isfinite(k):
             raise vco.RunError(f"band {band}: the model's {term} slope is zero at code 8")
         say(f"{name}_k_{term}_raise", k, 3)
+    # the buffer's and the bank's bias: the model's slopes (tank block), at V_REF
+    say(f"{name}_k_buf_model_mhz_per_v", bias_k[("buf", 8)] / 1e6, 2)
+    say(f"{name}_k_bank_c0_model_mhz_per_v", bias_k[("bank", 0)] / 1e6, 2)
+    say(f"{name}_k_bank_c8_model_mhz_per_v", bias_k[("bank", 8)] / 1e6, 2)
+    s_buf, s_bank, p = bias_noise(header, netlist, folder / f"bnoise_b{band}", band, 8, ref.vct_v, bsg_ct)
+    pts += p
+    say(f"{name}_buf_bias_noise_nv", math.sqrt(s_buf) * 1e9, 3)
+    say(f"{name}_bank_bias_noise_nv", math.sqrt(s_bank) * 1e9, 3)
     noise, p = tank_noise(header, netlist, folder / f"tnoise_b{band}", band,
                           [(code, vt, solved[(code, vt)]["vcm"], solved[(code, vt)]["f"]) for code, vt in grid], bsg_ct)
     pts += p
@@ -595,7 +739,12 @@ def band_model(header, netlist, folder, band, say):
         s["s_i"] = noise[j]
         s["k_tail"] = s["k_tail_model"] * scale["tail"]
         terms = {"tank": model.leeson_tank(noise[j], s["c_eff"], s["amp"], fm),
-                 "tail": model.fm_term(s["k_tail"], s_tail, fm)}
+                 "tail": model.fm_term(s["k_tail"], s_tail, fm),
+                 "buf": model.fm_term(bias_k[("buf", 8)], s_buf, fm)}
+        if code < 15:
+            # the off bank switches' junctions (none at code 15): all their bias lines' noise
+            # taken as one node's (an upper bound: the resistors' noise is not correlated)
+            terms["bank"] = model.fm_term(bias_k[("bank", code)], s_bank, fm)
         if band == 1:
             s["k_bsg"] = s["k_bsg_model"] * scale["bsg"]
             terms["bsg"] = model.fm_term(s["k_bsg"], s_bsg, fm)

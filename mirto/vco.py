@@ -498,7 +498,7 @@ cib ibias 0 1p
 * the bias block's tail_on and the driver's bsw_on, from sources through 1 kohm
 von ons 0 dc {{vdd}}
 ron ons on 1k
-xbias vdd 0 ibias on vtg vbn vref_bsw mirto_bias
+xbias vdd 0 ibias on on rdy vtg vbn vref_bsw mirto_bias
 * the centre tap, held where the oscillating core puts it
 vct ct 0 dc {vct:.4f}
 xbsw vdd 0 on ct vref_bsw bsg rdy mirto_bsw_drv

@@ -591,9 +591,11 @@ class Sheet:
             "4. the trim fails if a run fails or gives no positive frequency, if a fitting run lies outside "
             "0.5–2 × f_c (a dead or wrong-band run), if the fit fails, or if the final code still misses f_c by "
             "more than half an LSB + 0.1 %.", "",
-            "The code is then written through the pins (Modes, above) and held over supply and temperature.", "",
+            "The code is then written through the pins (Modes, above) and held over supply and temperature. The "
+            "benches trim once for each process corner: the first `cover` run of a corner (or the `hop` run at tt) "
+            "makes the trim and keeps it (build/trim/), and the corner's other supply and temperature points read it.", "",
         ]
-        # recorded trims: one per process corner (every at-point of a corner repeats the same trim)
+        # recorded trims: one per process corner (made once, read by the corner's other points)
         by = defaultdict(list)
         for r in self.rec.trims:
             corner = r["run"].split("_temp_")[0].split("_sample_")[0]

@@ -11,7 +11,7 @@
 xdrv vdd vss l_sw3 l_sw2 l_sw1 l_sw0 l_swb3 l_swb2 l_swb1 l_swb0 l_tail_on l_tail_hi l_bsw_on
 + sw3 sw2 sw1 sw0 swb3 swb2 swb1 swb0 tail_on tail_hi bsw_on mirto_drv
 * bias: tail gate (RC-filtered to VDD), buffer tail bias, band-switch driver reference
-xbias vdd vss ibias tail_on vtg vbn vref_bsw mirto_bias
+xbias vdd vss ibias tail_on tail_hi bsw_rdy vtg vbn vref_bsw mirto_bias
 * the drawn core: pair, two-leg tail, varactors, trim bank, band switch
 xcore vdd vss p n ct t1 t2 vtg tail_hi vtune sw3 sw2 sw1 sw0 swb3 swb2 swb1 swb0 bsg bsw_rdy mirto_core
 * the coil (lumped model, outside the drawn core)

@@ -32,8 +32,9 @@
 * bi_ring_count, ipump_ua; phase_margin_deg, ugf_mhz (worst over the three currents), per-point
 * lines pm_deg_<k> and ugf_mhz_<k> (k = 1, 2, 3 for the three open-circuit voltages), dc_loop_gain (at that worst point).
 * A measurement that cannot be taken fails the run (an Error line).
-* Points: one transient of ~0.11 M points (5 ps steps, 550 ns) and three AC sweeps of 321
-* points; ~40 s a run.
+* Points: one transient of ~28 k points (steps <= 20 ps, ~350 a pump period; at 10 ps, 55 k
+* points, every figure above agreed to 0.02 %: tt, 2026-12-26) and three AC sweeps of 321
+* points; ~40 CPU-s a run.
 *
 * A bench of signoff/mirto.toml (bswloop): signoff supplies the corner's models, temperature,
 * vdd and the cells' netlists; `signoff sim signoff/mirto.toml bswloop --corner tt` runs it.
@@ -127,7 +128,7 @@ vinj ainj 0 dc 0 ac 1
 .control
 * --- 1. load step, and the pump's mean output ---
 save v(bsg) v(ct) v(x1.bi) v(x1.vp) @n.x1.xmsh.nsg13_hv_pmos[ids] @n.x1.xmsn.nsg13_hv_nmos[ids] @n.x1.xmsr.nsg13_lv_nmos[ids]
-tran 5p 550n 0 10p
+tran 10p 550n 0 20p
 let npts = length(time)
 echo "points = $&npts"
 let vgs = v(bsg) - v(ct)

@@ -62,8 +62,10 @@ vbb ~ 0.7 V at tt} 940 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RR w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l25 lab=vbb}
 C {lab_pin.sym} 900 330 0 0 {name=l26 lab=xr}
-T {CBB: 0.5 pF cap_cmim decouples vbb} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CBB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+T {CBB: ~10 pF cap_cmim (4 x 40 um square) decouples vbb: with the ~13 kohm that drives it,
+a 1.2 MHz corner, so the bias chain's noise at 2.5 and 6.4 MHz reaches the gates 2-5 x lower
+(its FM term in the model: -126 dBc/Hz in the high band with 0.5 pF)} 1240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CBB model=cap_cmim w=40e-6 l=40e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l27 lab=vbb}
 C {lab_pin.sym} 1200 330 0 0 {name=l28 lab=vss}
 T {M1/M2: CML pair 24u/0.13u (6 x 4 um): switches the tail fully with the ~0.6 V a side at the gates} 40 540 0 0 0.2 0.2 {}

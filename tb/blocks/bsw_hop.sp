@@ -17,6 +17,11 @@
 *                     after the hop
 * and bank_peak_v, the largest voltage on any bank-switch node (xcore.a0..a3, b0..b3) from
 * 100 ns on (after the .ic kick; both hops; the hop_bank_switch_vdg row's quantity, limit 1.65 V).
+* That is a node voltage, not the oxide's stress: a switch turning on lifts its own S/D through
+* its gate capacitance as its gate rises (ff, -20 C, code 0 -> 14 in the low band: a3 at
+* 1.745 V, while no V_DG of that run passed 1.611 V). The drain-to-gate figure,
+* V(a_k) - V(sw_k), at the hops' worst codes and at every corner is tb/hop_stress.sp (bench
+* hopstress, row hop_stress_vdg; design review R26).
 * A hop without enough periods to measure prints an Error line.
 
 .include ../../sim/kit_tt.spice

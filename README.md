@@ -189,14 +189,22 @@ extraction) and compares it with short runs of the whole analog top.
 - **Phase noise** (an estimate from `.noise`: ngspice has no periodic noise analysis). Leeson's
   tank term, S_i/(4·C_eff²·ω_m²·A²), with S_i the noise current across p–n from a `.noise` run of
   coil, core and buffer at their DC point (the pair balanced, not switching), plus one FM term
-  K²·S/(2·fm²) for each node the carrier follows: the tail current (S from `.noise` of the bias
-  block and tail into ct; K from the tank block at 1.5 % more tail current) and bsg − ct in the
-  high band (S from `.noise` of the regulator copy of tb/bsw_loop.sp, loop closed; K from the
-  coil block with the gate 5 mV higher). Each K is also measured on the short run at code 8,
-  Vtune 0.6 V (a step of current into ct, and of the regulator's target, and back: doc/failures.md
-  81), and the model's slopes are raised to it where that is steeper (doc/failures.md 82). The
-  bench prints each term of the worst point beside the total, the FOM, the pre-trim spread at code
-  8 and V_trim, Vtune's slope and the pump's spur.
+  K²·S/(2·fm²) for each node the carrier follows, each printed beside the total:
+  - the tail current: S from `.noise` of the bias block and tail into ct; K from the tank block
+    at 1.5 % more tail current, raised to the short run's (code 8, Vtune 0.6 V, a step of current
+    into ct and back) where that is steeper (doc/failures.md 81, 82);
+  - bsg − ct in the high band: S from `.noise` of the regulator copy of tb/bsw_loop.sp, loop
+    closed; K from the coil block with the gate 5 mV higher, raised to the short runs' where
+    steeper: two short runs at code 8 with the switch's gate held 5 mV above and 5 mV below its
+    drive (doc/failures.md 91);
+  - the buffer's input bias (S: `.noise` of its input gate with the bias block, driver cells,
+    coil and core; K: the tank block with a current into its bias vbb, per volt of the gate's move);
+  - the off bank switches' S/D bias (S: `.noise` of an off switch's node; K: the tank block with
+    the off bits' bias lines 5 mV up, codes 0 and 8; every line's noise taken as one node's, an
+    upper bound).
+
+  The FM terms at Vtune 0.15 and 1.05 V use the slopes at 0.6 V. The bench also prints the FOM,
+  the pre-trim spread at code 8 and V_trim, Vtune's slope and the pump's spur.
 - **Pushing** is the sum of the shares of the pushing table (`model.pushing`, doc/pushing.md).
 - **Curves** outside CI: `make tuning-curves` and `make pn-curves` (tt), in `doc/record/` and the
   datasheet's plots.
@@ -236,7 +244,10 @@ f(1.05 V), from the first core runs), for each band:
 The code is written through the pins: at each rising edge of en (and at the release of the
 power-on reset while en is high), trim[3:0] is stored for the band on `band`; the pins must hold
 the selected band's code at that edge (design review R13). Both codes are preset to 8 at power-up.
-The procedure is `mirto.trim.trim`; the `cover` and `hop` benches run it on the transistors.
+The procedure is `mirto.trim.trim`; the `cover` and `hop` benches run it on the transistors,
+once for each process corner, as production does: the first run of a corner to reach a band
+trims it and keeps the code in build/trim/ (keyed by the corner's header, the analog cells and
+the code that makes the runs), and the corner's other supply and temperature points read it.
 
 ## Set-up and the two commands
 

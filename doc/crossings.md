@@ -48,6 +48,7 @@ only to `power` and `swing`.
 | band-switch drive | bswloop | ss_cold_hi / ff_hot_lo / ss_fastrc / ff_slowrc | worst phase margin 113.0 / 83.1 / 90.8 / 106.6 deg, 0 rings (rows: >= 45 deg, 0) |
 | tail bias | tail | ss_cold_hi / ss_fastrc | high band move **1.411% / 1.531%** (over 1%, as at the locked ss_cold corner: pending row tail_current_move); low band 0.238 / 0.245% |
 | tail bias | tail | ff_hot_lo / ff_slowrc | high band 0.913 / 0.953%, low band 0.313 / 0.344% |
+| core, drivers | hopstress | ss_fastrc / ff_slowrc | largest bank-switch V_DG over both band hops 1.386 / 1.588 V (limit 1.65 V; signoff sim of the crossings' configuration, 2026-12-26, extracted core, the tail filter of design review R24 in; the row hop_stress_vdg runs in CI at ff_hot, -20 C: 1.5996 V there) |
 
 The misses above stand in `signoff/pending` (key `crossings`, and tail_current_move for the
 tail). Next: a band-switch reference that does not follow the resistor corner (a bandgap-like

@@ -592,3 +592,135 @@ Each entry: what failed, in which run, its cause and its fix.
     repair (flow/keep_delay.tcl), and flow/sta.tcl fails unless both cells are there unchanged.
 88. **The platform's own tracks and layer adjustment** routed clean but took 11 + 13 s against
     4 + 6 s: flow/tracks.tcl and flow/fastroute.tcl use the pitches of `signoff help closing`.
+
+## Phase noise: the bias networks inside their loops (design review R23, R24)
+
+89. **Phase noise before any change: attempt 0** (model on the extracted core, CI run of commit
+    19e964b, the same figures as the run of 6c8b7c5). Low band at 6.4 MHz: -119.26 dBc/Hz at tt
+    (tail current's FM term -119.4, tank -135.8; tail noise 0.21 nA/rtHz), -123.13 at ss_cold,
+    -115.27 at ff_hot (Vtune 1.05 V: tank term -119.5 with the varactors' channel noise ahead,
+    tail -117.3); limit -122. High band at 2.5 MHz: -90.76 at tt, -88.72 at ss_cold, -92.13 at
+    ff_hot; limit -115: bsg - ct's FM term is the whole of it (215-220 nV/rtHz inside the
+    regulator's 10-17 MHz loop, 0.35-0.58 MHz/mV), tank -109 to -121, tail -106 to -123
+    (0.85 nA/rtHz). Cause: the tail's RC sits inside the replica loop and the band switch's gate
+    sits inside the regulator's loop, so each carries its loop's reference noise to the carrier.
+90. **The tank's own term at 85 C: the varactors' noise** (found reading the model's block runs of
+    the CI run of 19e964b, then on the varactor pair alone: tb decks in the run folder, not kept).
+    At ff_hot the tank noise block gives S_i = 10, 18 and 46 pA/rtHz across p-n at Vtune 0.15,
+    0.6 and 1.05 V (code 0, low band; 18-58 in the high band), against 8 pA/rtHz at every Vtune
+    at tt and 6 at ss_cold; so the tank term alone reads -119.5 dBc/Hz (low, limit -122) and
+    -108.9 (high, limit -115) at Vtune 1.05 V. Removing the buffer and its divider load changes
+    nothing; the two varactors alone (sg13_hv_svaricap, w 9.74u l 0.8u nx 10, common mode
+    0.377 V, Vtune 1.05 V: V_GW = -0.67 V) give 43 pA/rtHz at 4 GHz at 85 C and 2.6 at 27 C, at
+    the ff and the tt corner alike, while the real part of their admittance is 68 uS at both
+    temperatures (4kTG = 1.2 pA/rtHz). So the kit's varactor model adds at 85 C, in depletion,
+    a noise sixteen times that of its own loss. It falls with the gate length: at 85 C and
+    Vtune 1.05 V the pair gives 43 pA/rtHz at l = 0.8 um, 21 at 0.5 um and 9.9 at 0.3 um (w 9.74
+    um, nx 10 each), so for the same capacitance (about 2.7 times the fingers at 0.3 um) the
+    noise is about 16 pA/rtHz, 8.6 dB less. Not mended here: the model takes the kit's .noise
+    as it is. The circuit's ways out, both changes of the drawn core: shorter varactors (more
+    fingers, a smaller tuning ratio to check against the coverage rows), or a varactor that is
+    not held in deep depletion at the top of Vtune (gates AC-coupled and biased apart from the
+    tank's common mode). Until then the phase-noise rows stay pending at ff_hot with this term
+    named.
+91. **The drive offset made inside a paused run stopped it** (bench `model`, tt, high band,
+    code 8): after the tail's two windows, the gate offset's first window (+5 mV) ran, and the
+    resume for the second (-5 mV) stopped at once with 'Timestep too small', whatever the
+    offset was made of (a series voltage source, an ideal controlled source, a current source
+    across 10 ohm; with or without a 1 ns RC on the step), and also when the second change was
+    left out, and again in Session's fresh run (which replays the changes at the same times)
+    and when that fresh run made its changes 0.1 ns later. Not understood. Fix: the two offsets
+    are two short runs of their own, each with its offset from the start
+    (mirto.bench_model.offset_run), ~50 CPU-s more a corner.
+92. **Band switch's gate filter, attempt 1: a plain series R and a capacitor to ct** (block runs of
+    mirto_bsw_drv with the bswdc load, schematic, outside signoff). The switch's gate leaks:
+    25 nA at tt, 141 nA at ff, 85 C and 4.7 nA at ss, -20 C (700u/0.13u at V_GS 1.2 V; exactly
+    4:1 against a 175u copy), and .noise carries that leakage's shot noise: into the gate's own
+    1.1 pF it alone gives more than 5 nV/rtHz at 2.5 MHz at ff_hot, so bsg needs ~4 pF to ct in
+    all. A corner <= 30 kHz on ~4 pF needs ~1.4 Mohm, whose leakage drop is 10 mV (ss_cold),
+    35 mV (tt) and 93 mV (ff_hot), and appears over the RC's ~7 us after the bypass opens; a
+    smaller R with a larger capacitor cannot be charged by the pump (25-80 uA) within the
+    300 ns start-up budget. Not landed.
+93. **Band switch's gate filter, attempt 2: the leakage cancelled by a replica** (block runs as
+    in 92): R_F rhigh 0.5u x 412u (1.43 Mohm at tt) into bsg, MIM 2.9 pF from bsg to ct (corner
+    22.5 kHz at tt, 18.7 kHz at ss_cold); a half-size copy of the switch (350u/0.13u, gate at
+    bi) leaks through the ct sense resistor, made 2 R_F, so that the regulator's target rises by
+    the drop that R_F takes (tt: 36 and 35 mV; bsg - ct moves +3 mV after the bypass opens);
+    an hv PMOS bypass across R_F and a transmission gate across the ct sense, opened by a
+    one-shot from bsw_rdy; a pump tripler (spare shunt current 79 / 43 / 110 uA at tt /
+    ss_cold / ff_hot) and a reference sink of twice the area. Settling 286 ns (tt), 233 ns
+    (ff_hot) but 368 ns at ss_cold against 300: bi overshoots ~250 mV once it reaches its target,
+    the amplifier leaving its clamp 60-75 ns late. Noise at 2.5 MHz estimated 3.4 nV/rtHz at tt
+    and 4.8-5.8 at ff_hot (no .noise of the whole regulator run). Not landed: it would break
+    bsw_drive_settle, met today. Left: a clamp of the regulator's gate node just above the
+    shunt's threshold (or a pump slowed near its target), the ff_hot corner, the schematic and
+    its benches (headroom, rails, noise rows), the regulator copy of tb/bsw_loop.sp. The same
+    filter, replica and bypass on today's pump and reference (no tripler): bsw_rdy at 332 ns and
+    settling 558 ns at ss_cold, 303 ns at ff_hot, 336 ns at tt (the drive's own run, 1.5 us):
+    the ~4 pF that the gate needs against its leakage's shot noise takes ~7 pC, which today's pump
+    (~20 uA to spare at ss_cold) cannot bring in 300 ns. So the filter and the pump (R27) come
+    together, with the regulator's overshoot mended; open for the next build.
+
+## The tail's gate filter outside the replica loop (design review R24)
+
+94. **The tail noise before the change** (tailloop's new .noise of the core's supply current,
+    run on the build before it, bias block, core and coil at their DC point, code 8): low band
+    0.207 / 0.192 / 0.215 nA/rtHz at 6.4 MHz (tt / ss_cold / ff_hot), high band 0.829 / 0.722 /
+    0.868 at 2.5 MHz, against 0.03 and 0.1. The tail's own channel noise (its gate held by a
+    noiseless source): 0.022-0.024 (low) and 0.047-0.054 (high): most of the low band's budget.
+    Cause: RF (1 kohm), CF inside the loop (unity gain 23-26 MHz). Fix: the loop holds vreg; vtg
+    takes vreg through RF (rhigh 1.2 Mohm) and CF (5 pF) to VDD; after: 0.022-0.024 and
+    0.054-0.078 nA/rtHz.
+95. **The bypass switch too weak at ss_cold** (first cut, 2u/4u transmission gate): at 1.08 V,
+    -20 C neither device is well on while vtg slews through mid-rail, the NMOS ran saturated at
+    ~85 uA and vtg trailed vreg by ~20 ns: start settle 143 ns (limit 150). Fix: 16u/16u, 84-97
+    ns at the three corners; it leaves ~0.5 mV on vtg as it opens (+0.2% of the tail, undone
+    over RF's time constant).
+96. **The tail gates' leakage across RF** (long start-up runs, 12 us): the core's tail gates leak
+    1.3-4.5 nA (ss_cold to ff_hot) into vtg, 1.5-5.4 mV across RF, 0.8-2.7% of the tail, which
+    crept in with RF's time constant after each opening of the bypass: a start settled within 1%
+    at 90 ns was 1.5% off 10 us later. Fix: the replicas' gates (vrep) take vtg at DC through RR
+    (2.4 Mohm) and vreg at the loop's frequencies through CR (0.5 pF); the drop is left to the
+    loop's gain: within 0.5% over 12 us at ff_hot. RR = RF/2 (first try) added its noise current
+    to vtg: 0.096 nA/rtHz (high, ff_hot); RR = 2 RF: 0.078.
+97. **CR kept the start-up's charge** (RR, CR without a bypass of their own): at enable vrep
+    followed vreg through CR only in part, the loop settled with 38 mV across CR, and the tail ran
+    18% high, bleeding off over RR's microseconds. Fix: MRN/MRP across RR, closed with the
+    bypass; at 1u they let vrep trail (4.6% start overshoot), at 4u 0.1-0.4%.
+98. **A one-shot that remembers** (first cut: hin and tail_on each delayed by an RC, XNOR against
+    the delayed copy): the bypass time after a band change depended on the one before (312 ns up,
+    156 ns for the change back 700 ns later, the RC not yet settled). Fix: one timing node (RT,
+    CT) held empty while off and emptied by a 2 ns pulse at each change of hi_eff: 268-272 ns at
+    tt for start, up and down alike (215-346 ns over the corners).
+99. **The tank oscillating in the tail bench's transients** (hop run, ff_hot): the core started
+    from its balanced point, its 4.9 GHz beat against the 200 ps step and the current never
+    settled in its window. Fix: 20 ohm across p-n in the start and hop decks (the pair's -2/gm is
+    ~-60 ohm); the AC and noise runs are unchanged.
+100. **The tail's move with VDD, worse: open** (tail bench, after the change; before in
+    parentheses, CI record of 6c8b7c5): high band 1.044% at tt (0.99), 1.458% at ss_cold (1.362),
+    1.003% at ff_hot (0.889); low band 0.061 / 0.162 / 0.363% (0.024 / 0.238 / 0.313). Two causes
+    seen: the leakage drop across RF left to the loop's DC gain, which falls at 1.08 V (13 against
+    19): +0.04% in a DC sweep, growing with RF; and, oscillating, the old loop moved vtg by -0.18 /
+    -0.17 / -0.05 mV at 1.08 / 1.2 / 1.32 V (ff_hot) as its replicas, then on vtg, saw the core's
+    ripple there, which the new replicas on vrep do not (vreg moves < 0.07 mV). Not mended: the
+    row is pending for the loop's gain at 1.08 V (entries 22-27).
+
+## The hops' bank-switch stress (design review R26; bench hopstress, tb/hop_stress.sp)
+
+101. **The hop's stress read at one corner, as a node voltage.** The hop row takes the largest
+    bank-switch node voltage at tt alone (1.590 V), and R26 carried that excursion to ff, -20 C,
+    1.32 V (~1.71 V, estimate). A node is not the oxide's stress: a switch turning on lifts its
+    own S/D through its gate capacitance as its gate rises (a draft of the deck, ff, -20 C, code
+    0 -> 14 in the low band: a3 at 1.745 V while no V(a_k) - V(sw_k) of the run passed 1.611 V).
+    Measured as V_DG over both hops of mirto_analog (low code 0, high code 1, Vtune 1.05 V, the
+    code 40 ns ahead of the band): ff_hot 1.5996 / 1.5758 V at -20 / 85 C, tt 1.4982 / 1.4750,
+    ss_cold 1.3930 / 1.3820, crossings ss_fastrc 1.386 and ff_slowrc 1.588. At ff, -20 C the
+    largest is the low band at code 0 (1.597 V) plus 2 mV as the band switch starts to move; the
+    leg-2 entry after the tank's collapse (R21) gave 1.609 V with high code 0 before the bias
+    block's filter bypass at band changes, 1.592 V since (tail peak 13.4 -> 12.0 mA: d2's charge
+    lifts ct 0.12 V for ~2 ns while the tank regrows). The drivers dip 20-29 mV below 0 V just
+    before a code bit rises: at the worst of 12 carrier phases that adds 22 mV (1.6175 V, ff,
+    -20 C, all bits rising at low code 0). The code's lead changes nothing here (lead 0, as the
+    logic does today: 1.6050 V against 1.6050 V), so the drivers stay as they are. Fix: row
+    hop_stress_vdg (V_DG over both hops), met; CI runs it at ff_hot, -20 C, the worst (the
+    figures above at the other corners and crossings are from runs outside CI, signoff sim).
