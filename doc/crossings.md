@@ -46,8 +46,9 @@ only to `power` and `swing`.
 | band-switch drive | bswdc | ss_fastrc | bsg - ct **967.9-968.9 mV**: the drive follows the resistor corner (its reference is a mirrored current into rppd): **miss** against 1.2 V, listed |
 | band-switch drive | bswdc | ff_slowrc | bsg - ct **1398-1447 mV**, supply move **48 mV** (1.08 V against 1.2 V): at the slow resistor corner the reference asks more than the pump gives at 1.08 V: **miss**, listed |
 | band-switch drive | bswloop | ss_cold_hi / ff_hot_lo / ss_fastrc / ff_slowrc | worst phase margin 113.0 / 83.1 / 90.8 / 106.6 deg, 0 rings (rows: >= 45 deg, 0) |
-| tail bias | tail | ss_cold_hi / ss_fastrc | high band move **1.411% / 1.531%** (over 1%, as at the locked ss_cold corner: pending row tail_current_move); low band 0.238 / 0.245% |
-| tail bias | tail | ff_hot_lo / ff_slowrc | high band 0.913 / 0.953%, low band 0.313 / 0.344% |
+| tail bias | tail | ss_cold_hi / ss_fastrc | high band move **1.411% / 1.531%** (over 1%, as at the locked ss_cold corner: pending row tail_current_move); low band 0.238 / 0.245%. With the tail filter outside the replica loop (design review R24; signoff sim, 2026-12-26): high band **1.456% / 1.487%**, low band 0.163 / 0.208% |
+| tail bias | tail | ff_hot_lo / ff_slowrc | high band 0.913 / 0.953%, low band 0.313 / 0.344%. With the tail filter outside the loop: high band **1.004% / 1.032%** (over 1%: doc/failures.md 100), low band 0.365 / 0.420% |
+| core, buffer | swing | ss_cold_hi | with the tail filter outside the loop and the buffer's 10 pF bias decoupling (2026-12-26): low 670.7 mV, high 590.6 mV; off bank switch V_DG 1.639 V (limit 1.65 V) |
 | core, drivers | hopstress | ss_fastrc / ff_slowrc | largest bank-switch V_DG over both band hops 1.386 / 1.588 V (limit 1.65 V; signoff sim of the crossings' configuration, 2026-12-26, extracted core, the tail filter of design review R24 in; the row hop_stress_vdg runs in CI at ff_hot, -20 C: 1.5996 V there) |
 
 The misses above stand in `signoff/pending` (key `crossings`, and tail_current_move for the
