@@ -72,7 +72,11 @@ def trim_key(header, netlist, band):
     """The cache key of a band's trim: a hash of everything its runs read (the corner's header at
     1.2 V and 27 C, the analog cells, the code that makes the runs, the seed)."""
     h = hashlib.sha256()
-    h.update(Path(header).read_bytes())
+    # the header's comment lines left out: signoff names the run's point there ('* tt temp=-20
+    # vdd=1.08'), which the trim at 1.2 V and 27 C does not read (the CI run of 7286883 trimmed
+    # at all twelve points for want of this)
+    h.update("\n".join(line for line in Path(header).read_text().splitlines()
+                       if not line.lstrip().startswith("*")).encode())
     h.update(analog_cells(netlist).encode())
     for path in [vco.ROOT / s for s in SOURCES]:
         h.update(b"\0")

@@ -7,8 +7,9 @@
           agreement bench brackets each point within +-10 % of a short run's amplitude), so
           the amplitude, and through the varactors f, are a little less exact here.
   pn      code 8, Vtune 0.6 V, both bands: phase noise against offset, 100 kHz to 100 MHz, its
-          tank term and each FM term (tail current; bsg - ct in the high band), with the
-          slopes K from short runs as in the model bench.
+          tank term and the FM terms of the tail current and of bsg - ct (high band), with the
+          slopes K as in the model bench; the buffer's and the bank's bias terms are left out
+          of these curves (the model bench prints them at the rows' offsets).
 
 usage: python -m mirto.curves {tuning|pn} HEADER CELLS FOLDER OUT.csv [BAND]
 HEADER and CELLS: a corner's header and cells' netlist as signoff writes them (the make targets
@@ -81,7 +82,10 @@ def pn(header, cells, folder, band):
     s_bsg = None
     if band == 1:
         fs2, y2, _ = bm.coil_block(header, cells, folder / "coil_kick", band, run.vct_v, bsg_ct + bm.DV_BSG_MODEL)
-        k_bsg = max(abs((model.solve_frequency(fs2, y2, c) - f) / bm.DV_BSG_MODEL), abs(slopes["k_bsg"]))
+        r_p = bm.offset_run(header, cells, folder / "short_up", 8, bm.DV_BSG)
+        r_m = bm.offset_run(header, cells, folder / "short_down", 8, -bm.DV_BSG)
+        k_tr = (r_p.f_hz - r_m.f_hz) / (2 * bm.DV_BSG)
+        k_bsg = max(abs((model.solve_frequency(fs2, y2, c) - f) / bm.DV_BSG_MODEL), abs(k_tr))
         (fm_b, s_bsg), _, _ = bm.bsg_noise(header, cells, folder / "bsw_noise", run.vct_v, vco._LAST["state"]["vp"],
                                           sweep=PN_SWEEP)
         if not np.allclose(fm_b, fm_t):

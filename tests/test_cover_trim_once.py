@@ -9,7 +9,7 @@ from mirto import bench_cover, trim, vco
 @pytest.fixture
 def files(tmp_path):
     header = tmp_path / "header_trim.spice"
-    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    header.write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {c} a b\n.ends\n" for c in bench_cover.ANALOG_TOP))
     return header, netlist
@@ -45,7 +45,7 @@ def test_other_band_netlist_or_header_trims_again(files, tmp_path, monkeypatch):
     bench_cover.trimmed_once(str(header), str(netlist), 0, tmp_path / "r", io.StringIO(), cache)
     netlist.write_text("".join(f".subckt {c} a b c\n.ends\n" for c in bench_cover.ANALOG_TOP))
     bench_cover.trimmed_once(str(header), str(netlist), 1, tmp_path / "r", io.StringIO(), cache)
-    header.write_text("* ss\n.temp 27\n.param vdd=1.2\n")
+    header.write_text("* ss\n.lib models.lib mos_ss\n.temp 27\n.param vdd=1.2\n")
     bench_cover.trimmed_once(str(header), str(netlist), 1, tmp_path / "r", io.StringIO(), cache)
     assert calls == [1, 0, 1, 1]
 
@@ -89,3 +89,13 @@ def test_key_reads_the_analog_cells_alone(files, tmp_path):
     netlist.write_text(analog.replace(".subckt mirto_drv", ".subckt mirto_drvx"))
     with pytest.raises(vco.RunError, match="mirto_drv"):
         bench_cover.trim_key(str(header), str(netlist), 1)
+
+
+def test_key_ignores_the_headers_comment_lines(files):
+    header, netlist = files
+    header.write_text("* tt temp=-20 vdd=1.08\n.temp 27\n.param vdd=1.2\n")
+    key = bench_cover.trim_key(str(header), str(netlist), 1)
+    header.write_text("* tt temp=85 vdd=1.32\n.temp 27\n.param vdd=1.2\n")
+    assert bench_cover.trim_key(str(header), str(netlist), 1) == key
+    header.write_text("* tt temp=85 vdd=1.32\n.temp 27\n.param vdd=1.3\n")
+    assert bench_cover.trim_key(str(header), str(netlist), 1) != key

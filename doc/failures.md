@@ -614,7 +614,8 @@ Each entry: what failed, in which run, its cause and its fix.
     0.377 V, Vtune 1.05 V: V_GW = -0.67 V) give 43 pA/rtHz at 4 GHz at 85 C and 2.6 at 27 C, at
     the ff and the tt corner alike, while the real part of their admittance is 68 uS at both
     temperatures (4kTG = 1.2 pA/rtHz). So the kit's varactor model adds at 85 C, in depletion,
-    a noise sixteen times that of its own loss. It falls with the gate length: at 85 C and
+    a noise sixteen times that of its own loss (its model card sets stuac = 40, a temperature
+    exponent on the accumulation layer's resistance term uac; not traced further). It falls with the gate length: at 85 C and
     Vtune 1.05 V the pair gives 43 pA/rtHz at l = 0.8 um, 21 at 0.5 um and 9.9 at 0.3 um (w 9.74
     um, nx 10 each), so for the same capacitance (about 2.7 times the fingers at 0.3 um) the
     noise is about 16 pA/rtHz, 8.6 dB less. Not mended here: the model takes the kit's .noise
@@ -659,7 +660,12 @@ Each entry: what failed, in which run, its cause and its fix.
     settling 558 ns at ss_cold, 303 ns at ff_hot, 336 ns at tt (the drive's own run, 1.5 us):
     the ~4 pF that the gate needs against its leakage's shot noise takes ~7 pC, which today's pump
     (~20 uA to spare at ss_cold) cannot bring in 300 ns. So the filter and the pump (R27) come
-    together, with the regulator's overshoot mended; open for the next build.
+    together, with the regulator's overshoot mended; open for the next build. Two tries at that
+    overshoot on attempt 2's block (ss_cold, 1.2 us runs): the regulator's gate node g pulled
+    down four times harder (MQL 8u/2u) settled in 447 ns, its Miller capacitor halved in 504 ns,
+    both worse than 368 ns; at ss_cold g sits at 0.39 V once regulated, so after bi passes its
+    target it slews ~0.7 V down from VDD before the shunt takes the pump's current. Left: g held
+    near its working point while the bypass is on, or a pump slowed as bi nears its target.
 
 ## The tail's gate filter outside the replica loop (design review R24)
 
@@ -724,3 +730,17 @@ Each entry: what failed, in which run, its cause and its fix.
     logic does today: 1.6050 V against 1.6050 V), so the drivers stay as they are. Fix: row
     hop_stress_vdg (V_DG over both hops), met; CI runs it at ff_hot, -20 C, the worst (the
     figures above at the other corners and crossings are from runs outside CI, signoff sim).
+
+## CI time
+
+102. **The trim made once per corner, but not in CI** (whole CI run of 7286883): every one of the
+    cover bench's twelve points trimmed both bands again (1.20 M points, 75.6 CPU-min), because
+    the trim's cache key hashed the run's header, whose first line is signoff's comment naming the
+    point ('* tt temp=-20 vdd=1.08'), so no two points shared a key; the bench's own tests had
+    used one header. Fix: the key leaves the header's comment lines out (mirto.bench_cover,
+    tests/test_cover_trim_once.py); at tt the four points then made one trim (215 k points
+    against 355 k).
+103. **CI took 55.1 min** (commit 7286883, fresh clone, 8 cores): spec 2268 s, faults 970 s, 301
+    CPU-min in the spec's runs for 5.20 M points, about a third more a point than the run of
+    19e964b (230 CPU-min for 5.34 M points) on this machine, and the cover bench's trims above.
+    Not mended: `ci_time` stays open.
