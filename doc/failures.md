@@ -618,7 +618,11 @@ Each entry: what failed, in which run, its cause and its fix.
     exponent on the accumulation layer's resistance term uac; not traced further). It falls with the gate length: at 85 C and
     Vtune 1.05 V the pair gives 43 pA/rtHz at l = 0.8 um, 21 at 0.5 um and 9.9 at 0.3 um (w 9.74
     um, nx 10 each), so for the same capacitance (about 2.7 times the fingers at 0.3 um) the
-    noise is about 16 pA/rtHz, 8.6 dB less. Not mended here: the model takes the kit's .noise
+    noise is about 16 pA/rtHz, 8.6 dB less. One varactor (nx 10) at tt, common mode 0.40 V,
+    4 GHz: l 0.8 um: 186 / 114 fF at Vtune 0.15 / 1.05 V, 29.4 pA/rtHz at 85 C and 1.05 V (1.9 at
+    27 C); l 0.5 um: 123 / 78 fF, 14.6 pA; l 0.3 um: 81 / 54 fF, 6.8 pA. For the same capacitance
+    at 0.15 V, 0.5 um takes 1.5 times the fingers (noise -4.3 dB, tuning span -6 %) and 0.3 um
+    2.3 times (-9.1 dB, span -14 %). Not mended here: the model takes the kit's .noise
     as it is. The circuit's ways out, both changes of the drawn core: shorter varactors (more
     fingers, a smaller tuning ratio to check against the coverage rows), or a varactor that is
     not held in deep depletion at the top of Vtune (gates AC-coupled and biased apart from the
