@@ -116,15 +116,16 @@ cib ibias 0 1p
 xbias vdd 0 ibias hi {band_hi} {band_hi} vtg vbn vref_bsw mirto_bias
 """
 
+# dswb: the off bits' bias lines moved up (the tank block's bank slope; 0 elsewhere)
 CONTROL_WORD = """vvt vtune 0 dc {vt}
 vs3 sw3 0 dc {b3*vdd}
 vs2 sw2 0 dc {b2*vdd}
 vs1 sw1 0 dc {b1*vdd}
 vs0 sw0 0 dc {b0*vdd}
-vsb3 swb3 0 dc {(1-b3)*vdd}
-vsb2 swb2 0 dc {(1-b2)*vdd}
-vsb1 swb1 0 dc {(1-b1)*vdd}
-vsb0 swb0 0 dc {(1-b0)*vdd}
+vsb3 swb3 0 dc {(1-b3)*(vdd+dswb)}
+vsb2 swb2 0 dc {(1-b2)*(vdd+dswb)}
+vsb1 swb1 0 dc {(1-b1)*(vdd+dswb)}
+vsb0 swb0 0 dc {(1-b0)*(vdd+dswb)}
 """
 
 DIVIDER = """* the buffer's load: the divider as in every short run, on its own supply
@@ -192,16 +193,14 @@ def window(session, band, settle, drive_v):
 
 
 def step_slope(session, band, on, off, settle, base):
-    """A slope from a step and back: the run with the change (on: alter lines), then without it
+    """A slope from a step and back: the run with the change (on, an alter line), then without it
     (off); the change's effect against the mean of the windows before and after it, so that a
     slow drift of the run (the drive's and the tail filter's own settling) cancels to first
     order. Returns (the window with the change, the window after, the df it caused)."""
     drive = base.bsg_ct_v if band == 1 else None
-    for line in on:
-        session.alter(line)
+    session.alter(on)
     r_on = window(session, band, settle, drive)
-    for line in off:
-        session.alter(line)
+    session.alter(off)
     r_off = window(session, band, settle, r_on.bsg_ct_v if band == 1 else None)
     return r_on, r_off, r_on.f_hz - (base.f_hz + r_off.f_hz) / 2
 
@@ -238,7 +237,7 @@ def short_run(header, netlist, folder, band, code, slopes=False):
 
     def then(session, data, run):
         out = {}
-        _, r_off, df = step_slope(session, band, [f"alter itk dc = {DI_TAIL[band]:.6g}"], ["alter itk dc = 0"],
+        _, r_off, df = step_slope(session, band, f"alter itk dc = {DI_TAIL[band]:.6g}", "alter itk dc = 0",
                                   K_SETTLE_TAIL, run)
         out["k_tail"] = df / DI_TAIL[band]
         if band == 1:
@@ -379,12 +378,6 @@ def tank_block(header, netlist, folder, band, points, i_tail, vct0, bsg_ct):
         runs.append(f"{at_point(params)}\ntran {step:.4g} {t_stop + 0.1 / fd:.6g} 0 {step:.4g}\n"
                     f"wrdata tank_{k}.txt v(p) v(n) i(vp) i(vn) v(cm) v(xbuf.gp)\ndestroy all")
     first = bits(points[0][0]) | {"vt": points[0][1], "amp": round(points[0][2], 6), "ibuf": 0, "dswb": 0}
-    word = CONTROL_WORD
-    for k in range(4):
-        old = f"vsb{k} swb{k} 0 dc {{(1-b{k})*vdd}}"
-        if word.count(old) != 1:
-            raise vco.RunError(f"tank block: no line '{old}' in the control word")
-        word = word.replace(old, f"vsb{k} swb{k} 0 dc {{(1-b{k})*(vdd+dswb)}}")
     text = f"""* model: tank block, band {band}: the tank without its coil, driven at the oscillation's amplitude
 {COMMON.format(header=header, netlist=netlist, ac='', band_hi='hi' if band == 1 else 'lo')}
 .include {ROOT}/tb/cml_div2.spice
@@ -395,7 +388,7 @@ ccm cm 0 10p
 vp p cm dc 0 sin(0 {{amp/2}} {{fd}} 0 0 0)
 vn n cm dc 0 sin(0 {{-amp/2}} {{fd}} 0 0 0)
 {gate}
-{word}
+{CONTROL_WORD}
 * the core's tail off (its gate at VDD; the current source stands for it), taps at the common mode
 xcore vdd 0 p n cm cm cm vdd lo vtune sw3 sw2 sw1 sw0 swb3 swb2 swb1 swb0 bsg lo mirto_core
 xbuf vdd 0 p n vbn outp outn mirto_buf
@@ -440,7 +433,7 @@ def tank_noise(header, netlist, folder, band, points, bsg_ct):
     for k, (code, vt, vcm, f0) in enumerate(points):
         runs.append(f"{at_point(bits(code) | {'vt': vt, 'vcm': round(vcm, 5)})}\nnoise v(p,n) iin lin 2 {f0:.6g} {f0 * 1.001:.6g}\nsetplot noise1\n"
                     f"wrdata noise_{k}.txt inoise_spectrum\ndestroy all")
-    first = bits(points[0][0]) | {"vt": points[0][1], "vcm": round(points[0][2], 5)}
+    first = bits(points[0][0]) | {"vt": points[0][1], "vcm": round(points[0][2], 5), "dswb": 0}
     text = f"""* model: tank noise block, band {band}: the noise current across p-n at the carrier
 {COMMON.format(header=header, netlist=netlist, ac='', band_hi='hi' if band == 1 else 'lo')}
 .include {ROOT}/spice/mirto_coil.spice

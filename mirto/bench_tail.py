@@ -284,19 +284,25 @@ def loop_lines(opened, closed):
             f"filter_corner_khz = {corner_frequency(opened['frequency'], opened['fmag']) / 1e3:.2f}"]
 
 
-def start(header, netlist, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    t_on = 20e-9
-    analysis = f""".tran 50p {T_START:.4g} 0 100p
+def transient(t_stop, t_max, out):
+    """The control part of the start-up and hop runs: the core's supply current, vtg and the
+    bypass's gate written to out."""
+    return f""".tran 50p {t_stop:.4g} 0 {t_max:.4g}
 .control
-save time i(vddc) v(vtg) v(tail_on) v(xbias.byp)
+save time i(vddc) v(vtg) v(xbias.byp)
 {vco.varactor_update("")}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata start.txt i(vddc) v(vtg) v(xbias.byp)
+wrdata {out} i(vddc) v(vtg) v(xbias.byp)
 quit
 .endc"""
+
+
+def start(header, netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    t_on = 20e-9
+    analysis = transient(T_START, 100e-12, "start.txt")
     edge = f"vton tons 0 pwl 0 0 {t_on} 0 {t_on + 100e-12:.4g} {{vdd}}"
     text = block_deck(header, netlist, analysis, edge, name="start", damp=True)
     (folder / "start.sp").write_text(text)
@@ -320,16 +326,7 @@ def hop(header, netlist, folder):
     """Leg 2 entering (bsw_rdy rising with tail_hi up) and leaving (tail_hi falling) with the
     block on and settled: the core's current and the bypass at each change."""
     folder.mkdir(parents=True, exist_ok=True)
-    analysis = f""".tran 50p {T_HOP:.4g} 0 200p
-.control
-save time i(vddc) v(vtg) v(xbias.byp)
-{vco.varactor_update("")}
-run
-set wr_singlescale
-set wr_vecnames
-wrdata hop.txt i(vddc) v(vtg) v(xbias.byp)
-quit
-.endc"""
+    analysis = transient(T_HOP, 200e-12, "hop.txt")
     edge = 100e-12
     ready = f"vrdy rdys 0 pwl 0 0 {T_UP:.4g} 0 {T_UP + edge:.4g} {{vdd}}"
     text = block_deck(header, netlist, analysis, "vton tons 0 dc {vdd}", name="hop", ready=ready, damp=True)

@@ -104,8 +104,10 @@ doc/pushing.md.
 node, vreg; the core's tail gate vtg takes vreg through ~1.2 MΩ (rhigh) with 5 pF to VDD, outside
 the loop (corner 9-23 kHz over the corners with the tail gates' ~3.3 pF), and a one-shot closes a
 switch across that resistor from tail_on's rise and from each change of the high band's leg
-(tail_hi and bsw_rdy) for 215-346 ns, so that start-up and hops keep their settling. The tail
-current's noise fell from 0.21 to 0.023 nA/√Hz at 6.4 MHz (low band) and from 0.83 to 0.065
+(tail_hi and bsw_rdy) for 215-346 ns, so that start-up and hops keep their settling. Figures
+from the CI run of 7286883 (extracted core; the model's terms are model figures), against the
+CI run of 19e964b before the change: the tail
+current's noise fell from 0.21 to 0.023 nA/√Hz at 6.4 MHz (low band) and from 0.85 to 0.065
 nA/√Hz at 2.5 MHz (high band) at tt (rows tail_noise_low and tail_noise_high, most of what is left
 the tail device's own channel noise), and the low band's tail FM term from −119.4 to −138.7
 dBc/Hz. The tail's move with VDD grew (1.456 % at ss_cold in the high band; doc/failures.md 100),
