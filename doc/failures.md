@@ -747,4 +747,6 @@ Each entry: what failed, in which run, its cause and its fix.
 103. **CI took 55.1 min** (commit 7286883, fresh clone, 8 cores): spec 2268 s, faults 970 s, 301
     CPU-min in the spec's runs for 5.20 M points, about a third more a point than the run of
     19e964b (230 CPU-min for 5.34 M points) on this machine, and the cover bench's trims above.
-    Not mended: `ci_time` stays open.
+    With the trim key mended (commit f6ea62d): 50.8 min, cover 0.67 M points, the spec 4.61 M
+    points and 284 CPU-min by run times (the cover points' waits on their corner's trim count
+    there). Not mended: `ci_time` stays open.
