@@ -320,8 +320,8 @@ Found on the build with the core drawn and extracted. Rows still open stand in
      - Open: one always-on tail, bank bodies held off VDD.
      - ``push``, ``tail`` (pending ``pushing_high``, ``tail_current_move``).
    * - R29
-     - The push bench's drive guard compares windows ~5 ns apart against a loop time constant
-       of 10-16 ns.
+     - The push bench's drive guard (windows ~5 ns apart, loop 10-16 ns) passed code 0 at
+       1.08 V with bsg - ct 7.7 / 1.5 mV high (tt / ss_cold), so read low.
      - minor
-     - Open.
-     - ``push`` (pending ``pushing_high``).
+     - Open; the datasheet marks them.
+     - ``push`` (``pushing_high``).

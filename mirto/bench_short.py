@@ -34,8 +34,9 @@ def push(header, netlist, folder):
             for vdd in (1.08, 1.2, 1.32):
                 path = folder / f"header_{vdd}.spice"
                 path.write_text(vco.corner_header(header, vdd=vdd))
-                # the carrier moves ~0.5 MHz per mV of band-switch drive (R22): the drive must have
-                # settled to 1 mV, or a 0.12 V step reads it (doc/failures.md 61)
+                # the carrier moves ~0.5 MHz per mV of band-switch drive (R22): the drive must move
+                # less than 1 mV between the run's two windows (doc/failures.md 61), which a slow
+                # relaxation can pass (design review R29, doc/failures.md 104)
                 run = vco.oscillate(str(path), netlist, band, code, 0.6, folder / f"push_b{band}_c{code}_{vdd}",
                                     drive_drift=vco.DRIVE_DRIFT_V)
                 points += run.points

@@ -268,6 +268,44 @@ def worst(values, lo, hi):
     return max(values, key=lambda wv: abs(wv[1] - mid))
 
 
+PUSH_DRIVE_MV = 1.0      # the push bench's drive tolerance: ~0.5 MHz of carrier (doc/failures.md 61)
+UNSETTLED = "†"
+
+
+def push_unsettled(figures):
+    """{(corner, code): mV} for each high-band code of the push bench whose 1.08 V run read bsg - ct
+    more than PUSH_DRIVE_MV above its 1.2 V run. That run's carrier was read while the band-switch
+    drive was still relaxing down from its start, so the code's lower 0.12 V step reads low
+    (design review R29, doc/failures.md 104). The record holds bsg - ct for the high band only."""
+    out = {}
+    for code in (0, 15):
+        lo = figures.get(("push", f"bsg_ct_c{code}_108_mv"), {})
+        mid = figures.get(("push", f"bsg_ct_c{code}_120_mv"), {})
+        for corner in lo:
+            if corner in mid and lo[corner] - mid[corner] > PUSH_DRIVE_MV:
+                out[(corner, code)] = lo[corner] - mid[corner]
+    return out
+
+
+def unsettled_text(figures, corners):
+    """The note for push_unsettled's steps, in the order of corners; '' when there are none:
+    'code 0 at tt (29.6) and ss_cold (37.8): read before ... (bsg − ct 7.7 / 1.5 mV above its
+    1.2 V value in the same run), so low'."""
+    marks = push_unsettled(figures)
+    keys = sorted(marks, key=lambda k: (k[1], list(corners).index(k[0]) if k[0] in corners else len(corners)))
+    if not keys:
+        return ""
+    parts, last = [], None
+    for corner, code in keys:
+        f = figures.get(("push", f"high_c{code}_mhz_per_v"), {}).get(corner)
+        val = f" ({fmt(f, 'MHz/V')})" if f is not None else ""
+        parts.append((f"code {code} at " if code != last else "") + f"{corner}{val}")
+        last = code
+    mv = " / ".join(f"{marks[k]:.1f}" for k in keys)
+    return (f"{' and '.join(parts)}: read before the band-switch drive settled at 1.08 V "
+            f"(bsg − ct {mv} mV above its 1.2 V value in the same run), so low")
+
+
 def where_text(where):
     """'ss_cold temp=85 vdd=1.32' -> 'ss_cold, 85 °C, 1.32 V'; 'tt sample 4' -> 'tt, sample 4'."""
     w = where.split()
@@ -483,6 +521,19 @@ class Sheet:
     def row_values(self, row):
         return [(w, v) for w, v, _, _ in self.rec.values.get(row, [])]
 
+    def unsettled_values(self, row):
+        """The places of the pushing_high row whose figure is a step that push_unsettled marks."""
+        if row != "pushing_high":
+            return set()
+        marks = push_unsettled(self.rec.figures)
+        out = set()
+        for where, v in self.row_values(row):
+            for (corner, code) in marks:
+                f = self.rec.figures.get(("push", f"high_c{code}_mhz_per_v"), {}).get(corner)
+                if where == corner and f is not None and abs(f - v) < 5e-3:
+                    out.add(where)
+        return out
+
     def row_unit(self, row):
         lim = self.rec.limits.get(row)
         if lim:
@@ -647,7 +698,7 @@ class Sheet:
         for group in GROUPS + ["Other rows"]:
             if group not in rows_by_group:
                 continue
-            out = []
+            out, notes = [], []
             for row, param, cond in rows_by_group[group]:
                 vals = self.row_values(row)
                 unit = self.row_unit(row)
@@ -662,6 +713,14 @@ class Sheet:
                     lo_, hi_ = (min(xs), max(xs)) if len(xs) > 1 else (None, None)
                     d = decimals(xs, unit)
                     cells = [fmt(lo_, unit, d), fmt(typ[0] if typ else None, unit, d), fmt(hi_, unit, d)]
+                    low = self.unsettled_values(row)
+                    if low:
+                        picked = [min(vals, key=lambda wv: wv[1]) if lo_ is not None else None,
+                                  ("tt", typ[0]) if typ else None,
+                                  max(vals, key=lambda wv: wv[1]) if hi_ is not None else None]
+                        cells = [c + f" {UNSETTLED}" if p and p[0] in low else c for c, p in zip(cells, picked)]
+                        notes.append(f"{UNSETTLED} {param}: the figure of a step read before the band-switch "
+                                     "drive settled at 1.08 V, so low (Pushing, below).")
                     src_text = f"{src}, {self.rec.run}"
                 else:
                     bench = self.rec.limits[row]["figure"].split(".")[0]
@@ -669,7 +728,7 @@ class Sheet:
                     cells = [self.nir(bench), "—", "—"]
                     src_text = "model" if bench == "model" else "—"
                 out.append((param, cond, *cells, unit_text(unit), lim, src_text, self.status([row])))
-            lines += [f"### {group}", "", table(header, out), ""]
+            lines += [f"### {group}", "", table(header, out), ""] + [x for n in notes for x in (n, "")]
         if self.rec.failed:
             lines += ["Runs that failed in the record:", "",
                       table(["bench", "run", "message"], [(r["bench"], r["run"], r["message"]) for r in self.rec.failed]), ""]
@@ -704,15 +763,22 @@ class Sheet:
     def pushing_section(self):
         lines = ["## Pushing", ""]
         rows = []
+        marks = push_unsettled(self.rec.figures)
         for corner in self.rec.corners:
             cells = []
             for name in ("low_c0_mhz_per_v", "low_c15_mhz_per_v", "high_c0_mhz_per_v", "high_c15_mhz_per_v"):
-                cells.append(fmt(self.rec.figures.get(("push", name), {}).get(corner), "MHz/V"))
+                c = fmt(self.rec.figures.get(("push", name), {}).get(corner), "MHz/V")
+                if name.startswith("high") and (corner, int(name.split("_")[1][1:])) in marks:
+                    c += f" {UNSETTLED}"
+                cells.append(c)
             rows.append((corner, *cells))
         if any(c != "—" for r in rows for c in r[1:]):
+            note = unsettled_text(self.rec.figures, self.rec.corners)
             lines += [f"Bench `push` (extracted core, {self.rec.run}): the larger |df/dVDD| of the two 0.12 V steps, "
                       "Vtune 0.6 V, MHz/V:", "",
                       table(["corner", "low, code 0", "low, code 15", "high, code 0", "high, code 15"], rows), ""]
+            if note:
+                lines += [f"{UNSETTLED} High band, {note} (design review R29).", ""]
         else:
             lines += [f"Pushing per code: {self.nir('push')}.", ""]
         lines += ["### Pushing shares", "",
@@ -1163,6 +1229,8 @@ class Sheet:
                 rest = [(wh, v) for wh, v in self.row_values(row) if wh != w[0]]
                 text = (f"{w[1]:.1f} MHz/V ({where_text(w[0])}{code})" +
                         ("; " + ", ".join(f"{v:.1f} {where_text(wh)}" for wh, v in rest) if rest else ""))
+                if band == "high" and push_unsettled(rec.figures):
+                    text += "; " + unsettled_text(rec.figures, rec.corners)
             s = self.stretch_of(row)
             add(f"pushing, {band} band ({lim(row)}" + (f"; stretch {limit_text(rec.limits[s]).replace('≤ ', '')}" if s else "") + ")",
                 text, [row])

@@ -307,3 +307,20 @@ def test_where_text():
     assert datasheet.where_text("ss_cold temp=85 vdd=1.32") == "ss_cold, 85 °C, 1.32 V"
     assert datasheet.where_text("tt temp=-20") == "tt, −20 °C"
     assert datasheet.where_text("tt sample 4") == "tt, sample 4"
+
+
+def test_push_steps_read_before_the_drive_settled():
+    # bsg - ct at 1.08 / 1.2 V per corner and code, in mV (figures of the record of CI f6ea62d,
+    # with ff_hot's code 15 moved to 1.0 mV above, the bound itself, which stays unmarked)
+    fig = {("push", "bsg_ct_c0_108_mv"): {"tt": 1195.2, "ss_cold": 1183.56, "ff_hot": 1164.21},
+           ("push", "bsg_ct_c0_120_mv"): {"tt": 1187.47, "ss_cold": 1182.1, "ff_hot": 1164.82},
+           ("push", "bsg_ct_c15_108_mv"): {"tt": 1190.62, "ss_cold": 1188.79, "ff_hot": 1166.49},
+           ("push", "bsg_ct_c15_120_mv"): {"tt": 1190.37, "ss_cold": 1188.3, "ff_hot": 1165.49},
+           ("push", "high_c0_mhz_per_v"): {"tt": 29.563, "ss_cold": 37.779, "ff_hot": 30.494}}
+    marks = datasheet.push_unsettled(fig)
+    assert sorted(marks) == [("ss_cold", 0), ("tt", 0)]
+    assert marks[("tt", 0)] == pytest.approx(7.73) and marks[("ss_cold", 0)] == pytest.approx(1.46)
+    assert datasheet.unsettled_text(fig, ["tt", "ss_cold", "ff_hot"]) == (
+        "code 0 at tt (29.6) and ss_cold (37.8): read before the band-switch drive settled at 1.08 V "
+        "(bsg − ct 7.7 / 1.5 mV above its 1.2 V value in the same run), so low")
+    assert datasheet.push_unsettled({}) == {} and datasheet.unsettled_text({}, ["tt"]) == ""

@@ -47,7 +47,7 @@ pending stand in `signoff/pending` with their reasons.
 | coverage after trim, high band, bottom / top (≤ 4.8 GHz / ≥ 4.967 GHz) | 4.701 (ss_cold, 85 °C, 1.32 V) / 5.063 (tt, 85 °C, 1.08 V) | met |
 | start-up t90, high band, code 15, Vtune 0.15 V (≤ 1000 ns; on the tank) | 114.2 ns (ss_cold, 85 °C); 59.1–108.8 ns elsewhere | met |
 | pushing, low band (≤ 25 MHz/V; stretch 5 MHz/V) | 7.3 MHz/V (ss_cold, code 0); 6.4 tt, 5.2 ff_hot | met (stretch missed) |
-| pushing, high band (≤ 25 MHz/V; stretch 5 MHz/V) | 42.0 MHz/V (ss_cold, code 15); 29.6 tt, 30.5 ff_hot | pending (stretch missed) |
+| pushing, high band (≤ 25 MHz/V; stretch 5 MHz/V) | 42.0 MHz/V (ss_cold, code 15); 29.6 tt, 30.5 ff_hot; code 0 at tt (29.6) and ss_cold (37.8): read before the band-switch drive settled at 1.08 V (bsg − ct 7.7 / 1.5 mV above its 1.2 V value in the same run), so low | pending (stretch missed) |
 | swing at the divider input, low / high (≥ 300 mV) | 463.3 / 394.4 mV (ff_hot, 85 °C) | met |
 | swing, high band, 5 mismatch samples (≥ 300 mV) | 476.3 mV (sample 4); 476.3–546.0 mV | met |
 | supply power, tt (≤ 16 mW) | 11.87 mW (high band; low band 5.63 mW) | met |
@@ -96,9 +96,9 @@ within 2 % of the bench's own settled amplitude for 300 ns (en + 450-600 ns in t
 run paused and resumed, `mirto.vco.Session`; a resume that fails is made again from the start,
 doc/failures.md 72, 77). Short runs (cover, push, swing, power, tail) start the band-switch
 driver from a settling of the run's own deck, so that a mismatch sample draws the same devices
-(doc/failures.md 62, 70); in the push bench the drive must also have settled to 1 mV, since the
-high band moves ~0.5 MHz per mV of it (doc/failures.md 61). The pushing shares are in
-doc/pushing.md.
+(doc/failures.md 62, 70); in the push bench the drive must also move less than 1 mV between the
+run's two windows, since the high band moves ~0.5 MHz per mV of it (doc/failures.md 61). The
+pushing shares are in doc/pushing.md.
 
 **The tail's gate filter (design review R24).** The replica loop of `mirto_bias` holds its own
 node, vreg; the core's tail gate vtg takes vreg through ~1.2 MΩ (rhigh) with 5 pF to VDD, outside

@@ -117,7 +117,9 @@ Min and max over every corner and `at` point of the row (and sample, where it ha
 | parameter | condition | min | typ | max | unit | limit | source | status |
 |---|---|---|---|---|---|---|---|---|
 | Pushing, low band | largest \|df/dVDD\| over 1.08, 1.2 and 1.32 V, codes 0 and 15, Vtune 0.6 V | 5.23 | 6.38 | 7.35 | MHz/V | ≤ 25 MHz/V; stretch ≤ 5 MHz/V | extracted core, CI f6ea62d 2026-12-26 | met (stretch missed) |
-| Pushing, high band | as above | 29.6 | 29.6 | 42.0 | MHz/V | ≤ 25 MHz/V; stretch ≤ 5 MHz/V | extracted core, CI f6ea62d 2026-12-26 | pending (stretch missed) |
+| Pushing, high band | as above | 29.6 † | 29.6 † | 42.0 | MHz/V | ≤ 25 MHz/V; stretch ≤ 5 MHz/V | extracted core, CI f6ea62d 2026-12-26 | pending (stretch missed) |
+
+† Pushing, high band: the figure of a step read before the band-switch drive settled at 1.08 V, so low (Pushing, below).
 
 ### Output
 
@@ -223,9 +225,11 @@ Bench `push` (extracted core, CI f6ea62d 2026-12-26): the larger |df/dVDD| of th
 
 | corner | low, code 0 | low, code 15 | high, code 0 | high, code 15 |
 |---|---|---|---|---|
-| tt | 6.4 | 4.7 | 29.6 | 28.5 |
-| ss_cold | 7.3 | 4.5 | 37.8 | 42.0 |
+| tt | 6.4 | 4.7 | 29.6 † | 28.5 |
+| ss_cold | 7.3 | 4.5 | 37.8 † | 42.0 |
 | ff_hot | 5.2 | 5.2 | 30.5 | 19.6 |
+
+† High band, code 0 at tt (29.6) and ss_cold (37.8): read before the band-switch drive settled at 1.08 V (bsg − ct 7.7 / 1.5 mV above its 1.2 V value in the same run), so low (design review R29).
 
 ### Pushing shares
 
@@ -591,14 +595,14 @@ The rows and parts still pending, with their reasons, from signoff/pending (the 
 
 | item | in the record | reason |
 |---|---|---|
-| `mirto:spec:pushing_high` | fail | unmet, extracted core, CI 2026-12-26 (commit 7286883): 42.0 MHz/V at ss_cold (code 15), 29.6 at tt, 30.5 at ff_hot; before the tail's filter moved outside its loop (design review R24) 38.4 / 27.9 / 28.2 (CI of 19e964b): the tail's high-band move with VDD grew with it (row tail_current_move). Three recorded attempts (doc/failures.md 9, 27, 31, doc/pushing.md): replica-regulated tail, bsg - ct held within 0.5 mV over the supply range (driver alone), leg-2 switch widened to 1000u. Left: the off bank switches' junctions at VDD (+22 MHz/V at code 0, S/D held at VDD by the specification) and the leg-2 tail share (+16-24 MHz/V): the next issue's one always-on tail and bank bodies (R28) |
-| `mirto:spec:tail_current_move` | fail | unmet, extracted core, CI 2026-12-26 (commit 7286883): high band 1.456% at ss_cold, 1.045% at tt, 1.004% at ff_hot (low band <= 0.37%), limit 1%; before the tail's filter moved outside the replica loop (R24) 1.362 / 0.99 / 0.889% (CI of 19e964b): the tail gates' leakage across the filter's R, and the replicas no longer on vtg (doc/failures.md 100). Attempts (doc/failures.md 22-27): replica loop with k = 4, tail and replica doubled, leg-2 switch 300u -> 1000u. Left: leg 2's V_DS at 1.08 V behind its series switch, the loop's gain at 1.08 V (R28, the next issue) |
-| `mirto:spec:tail_current_move_mismatch` | fail | unmet, extracted core, CI 2026-12-26 (commit 7286883): 1.003-1.436% over 5 fixed-seed samples at tt (limit 1%); as tail_current_move |
-| `mirto:spec:phase_noise_low` | fail | unmet at ff_hot alone, model (an estimate from .noise on the extracted core), CI 2026-12-26 (commit 7286883): -133.82 dBc/Hz at tt, -137.15 at ss_cold (met), -119.41 at ff_hot (code 0, Vtune 1.05 V: tank term -119.51, tail -136.3, buffer's bias -146.6, bank's bias -155.6); limit -122. The tail's term fell from -119.4 to -138.7 at tt with its filter outside the replica loop (R24; attempt 1 of this row, doc/failures.md 94-100). Left: the varactors' noise in the kit's model at 85 C and Vtune 1.05 V (43 pA/rtHz across the pair against 2.6 at 27 C, 16 x the thermal noise of their own loss; doc/failures.md 90): shorter varactors or their gates biased apart from the tank's common mode, changes of the drawn core |
-| `mirto:spec:phase_noise_high` | fail | unmet, model (an estimate from .noise on the extracted core), CI 2026-12-26 (commit 7286883): -90.86 dBc/Hz at tt, -87.63 at ss_cold, -92.17 at ff_hot (limit -115): bsg - ct's FM term is the whole of it (219 nV/rtHz at 2.5 MHz inside the regulator's loop, 0.457 MHz/mV at tt from the +-5 mV offset runs); tank -119.8 (tt), -121.0 (ss_cold), -108.9 (ff_hot: the varactors at 85 C, doc/failures.md 90); tail -130 to -146; buffer's bias -131 to -134. Attempts on bsg - ct (doc/failures.md 92, 93: the gate filter outside the regulator's loop, its leakage and the pump): pending bsw_gate_filter_and_pump |
+| `mirto:spec:pushing_high` | fail | unmet, extracted core, CI 2026-12-26 (commit f6ea62d; the same figures in the run of 7286883): 42.0 MHz/V at ss_cold (code 15), 30.5 at ff_hot; code 0 at tt (29.6, the corner's figure) and ss_cold (37.8) read before the band-switch drive settled at 1.08 V (bsg - ct 7.7 / 1.5 mV above its 1.2 V value in the same run), so low (design review R29); before the tail's filter moved outside its loop (design review R24) 38.4 at ss_cold and 28.2 at ff_hot (CI of 19e964b): the tail's high-band move with VDD grew with it (row tail_current_move). Three recorded attempts (doc/failures.md 9, 27, 31, doc/pushing.md): replica-regulated tail, bsg - ct held within 0.5 mV over the supply range (driver alone), leg-2 switch widened to 1000u. Left: the off bank switches' junctions at VDD (+22 MHz/V at code 0, S/D held at VDD by the specification) and the leg-2 tail share (+16-24 MHz/V): the next issue's one always-on tail and bank bodies (R28) |
+| `mirto:spec:tail_current_move` | fail | unmet, extracted core, CI 2026-12-26 (commit f6ea62d; the same figures in the run of 7286883): high band 1.456% at ss_cold, 1.045% at tt, 1.004% at ff_hot (low band <= 0.37%), limit 1%; before the tail's filter moved outside the replica loop (R24) 1.362 / 0.99 / 0.889% (CI of 19e964b): the tail gates' leakage across the filter's R, and the replicas no longer on vtg (doc/failures.md 100). Attempts (doc/failures.md 22-27): replica loop with k = 4, tail and replica doubled, leg-2 switch 300u -> 1000u. Left: leg 2's V_DS at 1.08 V behind its series switch, the loop's gain at 1.08 V (R28, the next issue) |
+| `mirto:spec:tail_current_move_mismatch` | fail | unmet, extracted core, CI 2026-12-26 (commit f6ea62d; the same figures in the run of 7286883): 1.003-1.436% over 5 fixed-seed samples at tt (limit 1%); as tail_current_move |
+| `mirto:spec:phase_noise_low` | fail | unmet at ff_hot alone, model (an estimate from .noise on the extracted core), CI 2026-12-26 (commit f6ea62d; the same figures in the run of 7286883): -133.82 dBc/Hz at tt, -137.15 at ss_cold (met), -119.41 at ff_hot (code 0, Vtune 1.05 V: tank term -119.51, tail -136.3, buffer's bias -146.6, bank's bias -155.6); limit -122. The tail's term fell from -119.4 to -138.7 at tt with its filter outside the replica loop (R24; attempt 1 of this row, doc/failures.md 94-100). Left: the varactors' noise in the kit's model at 85 C and Vtune 1.05 V (43 pA/rtHz across the pair against 2.6 at 27 C, 16 x the thermal noise of their own loss; doc/failures.md 90): shorter varactors or their gates biased apart from the tank's common mode, changes of the drawn core |
+| `mirto:spec:phase_noise_high` | fail | unmet, model (an estimate from .noise on the extracted core), CI 2026-12-26 (commit f6ea62d; the same figures in the run of 7286883): -90.86 dBc/Hz at tt, -87.63 at ss_cold, -92.17 at ff_hot (limit -115): bsg - ct's FM term is the whole of it (219 nV/rtHz at 2.5 MHz inside the regulator's loop, 0.457 MHz/mV at tt from the +-5 mV offset runs); tank -119.8 (tt), -121.0 (ss_cold), -108.9 (ff_hot: the varactors at 85 C, doc/failures.md 90); tail -130 to -146; buffer's bias -131 to -134. Attempts on bsg - ct (doc/failures.md 92, 93: the gate filter outside the regulator's loop, its leakage and the pump): pending bsw_gate_filter_and_pump |
 | `bsw_gate_filter_and_pump` | — | not built (design review R23, R27): the band switch's gate filtered outside the regulator's loop (corner <= 30 kHz, bypassed from bsw_on), a quieter reference, and a pump with >= 150 mV of headroom at ss, 85 C, 1.08 V over 3 sigma of the reference's offset; with them their rows: bsg - ct noise <= 5 nV/rtHz at 2.5 MHz at every corner (bswloop's regulator copy), the pump's headroom, and bswdc and push with 5 fixed-seed mismatch samples at ss_cold, 85 C, each regulating. Two attempts recorded (doc/failures.md 92, 93): the switch's gate leaks 4.7-141 nA over the corners; its shot noise asks ~4 pF on the gate and its drop across the filter a replica that cancels it; that capacitance then needs ~7 pC at enable, more than today's pump brings within 300 ns at ss_cold (558 ns), so the filter comes with the pump, whose tripler overshot by 250 mV at ss_cold (368 ns) |
 | `crossings` | — | run outside CI (doc/crossings.md), 2026-12-25, drawn core: misses listed there: POR threshold 0.49 V at ff, 85 C, slow R/C (floor 0.55 V; schematic POR, earlier run); bsg - ct follows the resistor corner (0.968 V at ss, fast R/C; 1.40-1.45 V and a 48 mV supply move at ff, slow R/C); the tail's high-band move 1.456 / 1.487% at the two slow points and 1.004 / 1.032% at the fast ones (rerun 2026-12-26 with the tail filter outside its loop; as at the corners, row tail_current_move) |
-| `ci_time` | — | the whole CI run of 2026-12-26 on commit 7286883 (fresh clone, 8 cores): 55.1 min in all (spec 37.8 min, faults 16.2 min), over the 30 minutes asked; 301 CPU-min by run times in the spec benches (5.20 M points) and about 24 in the faults' runs, about 325 in all against the 200 CPU-min of a 2-core machine's 120 minutes (README, CI); longest run the hop's and the push bench's, 12.7-12.8 min. This machine ran about a third slower a point than on 2026-12-25/26 (cover 3.8 against 2.8 ms a point, osc 3.9 against 3.0 ms): the same run of 19e964b took 230 CPU-min for 5.34 M points. In that run the cover bench still trimmed at all twelve points (its trim key read signoff's comment line naming the point; mended after it, tests/test_cover_trim_once.py): once per corner, as now, it spends ~35 CPU-min less. Also cut here: bswloop's step (4.6 against 8.0 CPU-min at the same figures), the hop stress run at one point. What is left is spread: every whole-circuit run spends 37.5 k points before en at its 8 ps bound (doc/failures.md 73), the short runs' 80 points a period |
+| `ci_time` | — | the whole CI run of 2026-12-26 on commit f6ea62d (fresh clone, 8 cores): 50.8 min in all (spec 35.9 min, faults 13.9 min), over the 30 minutes asked; 284 CPU-min by run times in the spec benches (4.61 M points) and about 21 in the faults' runs, about 305 in all, ~270 with the cover bench counted by its points (its points wait on the corner's shared trim, and the wait counts in its run times), against the 200 CPU-min of a 2-core machine's 120 minutes (README, CI); longest run the push bench's at ss_cold, 11.9 min. This machine ran about a third slower a point than for the run of 19e964b (230 CPU-min for 5.34 M points). Cut in this change: the trim once per corner (cover 1.20 M -> 0.67 M points), bswloop's step (8.0 -> 4.1 CPU-min). Attempts: those cuts; the model's slope windows (doc/failures.md 84). What is left is spread: every whole-circuit run spends 37.5 k points before en at its 8 ps bound (doc/failures.md 73), the short runs' 80 points a period |
 | `kit_drc_wide_space` | — | tool: the kit's KLayout DRC (beol/5_16_metal1.drc M1.e, 5_17_metaln.drc Mn.e) flags no space under 0.22 / 0.24 um between two wide lines, only between a wide and a narrow one (seen here with run_drc.py, deep and flat, on drawn test pairs at 0.21-0.22 um); TM2.bR is written the same way (not tried). scripts/layout_rules.py measures the space beside wide lines on the core (make layout-rules) and stands in |
 | `ctrl_strobe_runt` | — | found in the flow's constraints, not mended: rtl/mirto_ctrl.sv's write strobe is en AND por_n delayed by two kit delay cells; en falling within ~1-2 ns of the delayed por_n's rise would make a runt strobe, which no timing check sees (en and por_n are asynchronous clocks in flow/mirto_ctrl.sdc). The write protocol must keep en's falling edge away from the reset's release; not yet stated as a check |
 | `ctrl_reset_delay_untimed` | — | found by the logic bench, not mended: the kit cells' Verilog has no delays in Icarus, so a slip that drops the two reset delay cells (strobe = en & por_n) passes the logic bench, the reset test and d_cosim alike; only the flow's recovery check at the flops' reset pins (bench flow, setup slack) and flow/sta.tcl's check that both cells are there cover it |

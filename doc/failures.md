@@ -750,3 +750,19 @@ Each entry: what failed, in which run, its cause and its fix.
     With the trim key mended (commit f6ea62d): 50.8 min, cover 0.67 M points, the spec 4.61 M
     points and 284 CPU-min by run times (the cover points' waits on their corner's trim count
     there). Not mended: `ci_time` stays open.
+
+## The push bench's drive guard (design review R29)
+
+104. **The push bench read code 0 at 1.08 V before the band-switch drive settled** (high band;
+    records of the CI runs of 19e964b and f6ea62d). bsg - ct at 1.08 V stood 7.7 mV (tt) and
+    1.5 mV (ss_cold) above its 1.2 V value in the same corner's runs (7.9 / 2.1 mV for 19e964b),
+    where the driver alone moves 0.2 mV at most (bswdc). Cause: the 1.08 V run starts the driver
+    from a settling with ct held at 0.53 V, while the oscillating core puts ct near 0.517 V (tt),
+    so bsg - ct starts 15-20 mV high and relaxes over ~100 ns; the guard (under 1 mV between two
+    windows ~5 ns apart, within 10 mV of the driver's settled value) passes a pair of windows
+    near the relaxation's turning point. The later supplies start from the centre tap that this
+    run found; in f6ea62d's record only code 0 at 1.08 V is off. At 0.457 MHz per mV (tt, model
+    bench) 7.7 mV is ~3.5 MHz, ~29 MHz/V off the lower 0.12 V step: code 0's 29.6 (tt) and 37.8
+    MHz/V (ss_cold) read low. Fix, in the documents: the datasheet's generator marks each high-band
+    step whose 1.08 V drive stands more than 1 mV above its 1.2 V value (scripts/datasheet.py,
+    push_unsettled), and the README and pending say so. Not mended: the guard (R29 open).
