@@ -525,14 +525,9 @@ class Sheet:
         """The places of the pushing_high row whose figure is a step that push_unsettled marks."""
         if row != "pushing_high":
             return set()
-        marks = push_unsettled(self.rec.figures)
-        out = set()
-        for where, v in self.row_values(row):
-            for (corner, code) in marks:
-                f = self.rec.figures.get(("push", f"high_c{code}_mhz_per_v"), {}).get(corner)
-                if where == corner and f is not None and abs(f - v) < 5e-3:
-                    out.add(where)
-        return out
+        fig = self.rec.figures
+        return {where for where, v in self.row_values(row) for corner, code in push_unsettled(fig)
+                if where == corner and abs(fig.get(("push", f"high_c{code}_mhz_per_v"), {}).get(corner, math.inf) - v) < 5e-3}
 
     def row_unit(self, row):
         lim = self.rec.limits.get(row)
@@ -766,11 +761,9 @@ class Sheet:
         marks = push_unsettled(self.rec.figures)
         for corner in self.rec.corners:
             cells = []
-            for name in ("low_c0_mhz_per_v", "low_c15_mhz_per_v", "high_c0_mhz_per_v", "high_c15_mhz_per_v"):
-                c = fmt(self.rec.figures.get(("push", name), {}).get(corner), "MHz/V")
-                if name.startswith("high") and (corner, int(name.split("_")[1][1:])) in marks:
-                    c += f" {UNSETTLED}"
-                cells.append(c)
+            for band, code in (("low", 0), ("low", 15), ("high", 0), ("high", 15)):
+                c = fmt(self.rec.figures.get(("push", f"{band}_c{code}_mhz_per_v"), {}).get(corner), "MHz/V")
+                cells.append(c + f" {UNSETTLED}" if band == "high" and (corner, code) in marks else c)
             rows.append((corner, *cells))
         if any(c != "—" for r in rows for c in r[1:]):
             note = unsettled_text(self.rec.figures, self.rec.corners)
