@@ -766,3 +766,14 @@ Each entry: what failed, in which run, its cause and its fix.
     MHz/V (ss_cold) read low. Fix, in the documents: the datasheet's generator marks each high-band
     step whose 1.08 V drive stands more than 1 mV above its 1.2 V value (scripts/datasheet.py,
     push_unsettled), and the README and pending say so. Not mended: the guard (R29 open).
+105. **The high band's coverage depends on which point of a corner made the trim** (CI runs of
+    f6ea62d and 589418c, same circuit, same trim codes). In f6ea62d the 85 C points at 1.08 V
+    (ss_cold) and 1.32 V (tt) made their corner's high-band trim; in 589418c the 1.32 V
+    (ss_cold) and 1.08 V (tt) points did. The four points whose role swapped moved by 1.2-5.6
+    MHz (ss_cold, 85 C, 1.08 V: top 5.07389 -> 5.06833 GHz); the -20 C points, which read the
+    trim in both runs, and every other bench's figure stayed the same. Cause: a short run starts
+    the band-switch driver from the centre tap of the last high-band run in its process
+    (mirto.vco, 0.53 V before any), so the point that trims starts its own runs from the trim's
+    1.2 V, 27 C state, and the drive guard passes runs before they have settled (entry 104,
+    R29). Every figure met with margin (top >= 5.063 GHz against 4.967). Not mended: the fix is
+    R29's (a start that does not depend on the process's history); pending `cover_start_state`.
